@@ -1,0 +1,14 @@
+* ---------------------------------------------------------------------------
+* esd_dn_lin_dc.sp: leakage into PAD at PAD = vdd
+* ---------------------------------------------------------------------------
+
+Xdut PAD 0 esd_dn_lin
+Vpad PAD 0 {vdd}
+
+.control
+op
+let leak_na = -i(vpad) * 1e9
+echo "leak_na = $&leak_na"
+.endc
+
+.end

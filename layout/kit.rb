@@ -1,0 +1,112 @@
+# encoding: utf-8
+# ---------------------------------------------------------------------------
+# kit.rb: SG13G2 layers, rules and PCell placement
+# ---------------------------------------------------------------------------
+
+module Perivolt
+  module Kit
+
+    # --- layers (GDS layer, datatype) ----------------------------------------
+
+    LAYERS = {
+      activ:       [1, 0],
+      psd:         [14, 0],
+      cont:        [6, 0],
+      metal1:      [8, 0],
+      via1:        [19, 0],
+      metal2:      [10, 0],
+      via2:        [29, 0],
+      metal3:      [30, 0],
+      metal3_pin:  [30, 2],
+      metal3_text: [30, 25],
+      boundary:    [189, 4],
+    }
+
+    # --- rules used by the generators (um) -----------------------------------
+
+    GRID              = 0.005
+    ACTIV_SPACE       = 0.21   # Act.b
+    PSD_ENCLOSE       = 0.03   # pSD.c1
+    PSD_TO_NACTIV     = 0.18   # pSD.d
+    CONT_SIZE         = 0.16   # Cnt.a
+    CONT_SPACE        = 0.18   # Cnt.b
+    CONT_ENCLOSE      = 0.07   # Cnt.c
+    METAL1_ENDCAP     = 0.05   # M1.c1
+    VIA_SIZE          = 0.19   # V1.a, V2.a
+    VIA_SPACE         = 0.22   # V1.b, V2.b
+    VIA_ENDCAP        = 0.05   # V1.c1, M2.c1, V2.c1, M3.c1
+    METAL1_SPACE      = 0.18   # M1.b
+    METAL2_SPACE      = 0.21   # M2.b
+
+    # --- library -------------------------------------------------------------
+
+    def self.library
+      lib = RBA::Library.library_by_name("SG13_dev", "sg13g2")
+      raise "SG13_dev library not found; set KLAYOUT_PATH to the kit's klayout folder" unless lib
+      lib
+    end
+
+    def self.utf8(value)
+      value.is_a?(String) ? value.dup.force_encoding("UTF-8") : value
+    end
+
+    def self.new_layout
+      layout = RBA::Layout.new
+      layout.dbu = 0.001
+      layout.technology_name = "sg13g2"
+      layout
+    end
+
+    def self.layer(layout, name)
+      number, datatype = LAYERS.fetch(name)
+      layout.layer(number, datatype)
+    end
+
+    def self.snap(value)
+      (value / GRID).round * GRID
+    end
+
+    def self.eng(value_um)
+      format("%.4gu", value_um)
+    end
+
+    # --- dantenna ------------------------------------------------------------
+
+    # Pass the parameters as a list in the order of the Python declaration,
+    # because the PCell declaration shows no parameters to Ruby.
+    def self.dantenna(layout, width, length)
+      area      = format("%.6gp", width * length)
+      perimeter = format("%.6gu", 2.0 * (width + length))
+      params = ["8", "Selected", "dantenna", "a", eng(width), eng(length), area, perimeter,
+                "t", "sub!", false, "", "", "1", "", " ", "", "No"].map { |v| utf8(v) }
+      lib = library
+      layout.add_pcell_variant(lib, lib.layout.pcell_id("dantenna"), params)
+    end
+
+    # --- shapes --------------------------------------------------------------
+
+    def self.box(cell, layer, x1, y1, x2, y2)
+      cell.shapes(layer).insert(RBA::DBox.new(x1, y1, x2, y2))
+    end
+
+    def self.square(cell, layer, x, y, size)
+      half = size / 2.0
+      box(cell, layer, x - half, y - half, x + half, y + half)
+    end
+
+    def self.label(cell, layer, text, x, y)
+      cell.shapes(layer).insert(RBA::DText.new(text, RBA::DTrans.new(x, y)))
+    end
+
+    # Centres of cuts along a run, evenly spread, none closer than pitch
+    def self.cut_centres(start, stop, pitch)
+      length = stop - start
+      count = (length / pitch).floor + 1
+      return [snap((start + stop) / 2.0)] if count <= 1
+      step = ((length / (count - 1)) / GRID).floor * GRID
+      first = snap(start)
+      (0...count).map { |i| first + i * step }
+    end
+
+  end
+end
