@@ -52,14 +52,16 @@ views: $(LEF)
 
 # --- reports ----------------------------------------------------------------
 
-reports: extract
-	$(PYTHON) -m perivolt.leakage --out reports/leakage.rst
+reports: reports/leakage.rst
+
+reports/leakage.rst: $(EXTRACTED) perivolt/leakage.py perivolt/card.py perivolt/spice.py
+	$(PYTHON) -m perivolt.leakage --out $@
 
 # --- checks -----------------------------------------------------------------
 
 test: pytest signoff
 
-pytest: gds lef
+pytest: gds lef extract
 	$(PYTHON) -m pytest -q tests
 
 signoff: gds lef
