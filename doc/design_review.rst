@@ -32,8 +32,8 @@ Only ``esd_dn_sq`` and ``esd_dn_lin`` exist so far, with their layouts, schemati
        Extraction gives one instance per N+ island, so the square-segment cell exceeds the 1 nA limit first planned.
      - The leakage limit is 100 nA for every ESD cell at every corner.
        Each report gives the per-instance figure and states that it is an artefact of the model card.
-     - The leakage benches ``esd_dn_sq_dc`` and ``esd_dn_lin_dc`` and the one-instance bench ``esd_dn_unit_dc`` in ``signoff run signoff/perivolt.toml``, at tt and ss.
-       Section 3 holds their figures.
+     - The leakage benches ``esd_dn_sq_dc`` and ``esd_dn_lin_dc`` in ``signoff run signoff/perivolt.toml``, at tt and ss.
+       The leakage study ``python -m perivolt.leakage`` (``make reports``) runs the same cells beside one instance of equal area, and section 3 holds its figures.
    * - 2
      - Per-instance diffusion capacitance
      - critical
@@ -135,24 +135,31 @@ It belongs to no finding.
 3 Per-instance leakage
 ======================
 
-The table gives the current into ``PAD`` at ``PAD`` = vdd for each diode cell and for one instance of the same junction area, from the benches of finding 1.
+The table gives the current into ``PAD`` at ``PAD`` = vdd for each diode cell and for one ``dantenna`` instance of the same junction area.
+The figures come from ``make reports``, which runs ``python -m perivolt.leakage`` on the extracted netlists and writes ``reports/leakage.rst``.
+The signoff leakage rows gave the same cell figures in ``signoff run signoff/perivolt.toml``.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
-   * - Cell
+   * - Case
      - tt (nA)
      - ss (nA)
-   * - ``esd_dn_sq`` (140 instances)
-     - pending
-     - pending
-   * - ``esd_dn_lin`` (4 instances)
-     - pending
-     - pending
-   * - One instance of equal area
-     - pending
-     - pending
+   * - ``esd_dn_sq`` (140 instances, 32.26 µm²)
+     - 12.40
+     - 95.22
+   * - ``esd_dn_lin`` (4 instances, 32.01 µm²)
+     - 0.354
+     - 2.72
+   * - One instance of 5.68 µm × 5.68 µm (32.26 µm²)
+     - 0.0886
+     - 0.681
+
+Every instance carries 88.6 pA at tt and 0.68 nA at ss whatever its area, so the current follows the instance count.
+By hand, the breakdown term of the area diode gives 85.1 pA an instance at tt.
+ngspice's gmin of 1e-12 S across each of the card's three junctions adds 3.6 pA, which brings the hand figure to 88.7 pA.
+``esd_dn_sq`` meets the 100 nA row at ss by 4.8 nA.
 
 4 Second review cases
 =====================
@@ -170,6 +177,7 @@ A later reading of Perivolt Architecture found three more cases, listed here wit
    * - a
      - The junction study ranks shapes on the depletion part alone, which leaves out the extracted wiring.
        ``esd_dn_sq`` and ``esd_dn_sqw`` have the same N+ area and perimeter, so they tie exactly on that part and their order can come out wrong.
+       The extracted wiring is already a quarter of the 10 kHz figure in the two cells drawn, 10.26 fF in ``esd_dn_sq`` and 10.78 fF in ``esd_dn_lin`` (``pex`` in ``signoff run``).
      - Shapes are ranked on the extracted AC capacitance at 10 kHz less the stated per-instance model term.
        Perimeter per femtofarad uses the same figure, and the depletion part stays as an explanatory column.
      - Not built yet, listed in ``signoff/pending``.
