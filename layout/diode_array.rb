@@ -22,6 +22,7 @@ module Perivolt
     ISLAND       = 0.31   # Metal1 over an inner tie contact
     STRAP        = 0.24   # Metal2 strap over each column
     VSS_STRAP    = 0.30
+    VSS_PIN_PAST = 0.15   # VSS pin past the strap
     PIN_HEIGHT   = 0.80
     VIA2_ABOVE   = 0.40   # PAD Via2 row above the ring
 
@@ -164,9 +165,9 @@ module Perivolt
 
       # VSS strap on the lower ring
       ring_y = MARGIN + RING / 2.0
-      left, right = MARGIN + 0.05, plan.ring_right - 0.05
+      left, right = MARGIN + K::VIA_ENDCAP, plan.ring_right - K::VIA_ENDCAP
       K.box(cell, layer.(:metal2), left, ring_y - VSS_STRAP / 2.0, right, ring_y + VSS_STRAP / 2.0)
-      inset = K::VIA_ENDCAP + K::VIA_SIZE / 2.0 + 0.01
+      inset = K::VIA_ENDCAP + K::VIA_SIZE / 2.0 + K::GRID * 2
       K.cut_centres(left + inset, right - inset, CUT_PITCH).each do |x|
         K.square(cell, layer.(:via1), x, ring_y, K::VIA_SIZE)
         K.square(cell, layer.(:via2), x, ring_y, K::VIA_SIZE)
@@ -174,7 +175,7 @@ module Perivolt
 
       # Metal3 pins
       pins = {
-        "VSS" => RBA::DBox.new(0, 0, plan.cell_width, K.snap(ring_y + VSS_STRAP / 2.0 + 0.15)),
+        "VSS" => RBA::DBox.new(0, 0, plan.cell_width, K.snap(ring_y + VSS_STRAP / 2.0 + VSS_PIN_PAST)),
         "PAD" => RBA::DBox.new(0, plan.pad_via_y - PIN_HEIGHT / 2.0, plan.cell_width, plan.cell_height),
       }
       pins.each do |net, area|

@@ -25,18 +25,11 @@ module Perivolt
     # --- rules used by the generators (um) -----------------------------------
 
     GRID              = 0.005
-    ACTIV_SPACE       = 0.21   # Act.b
+    ACTIV_SPACE       = 0.21   # Act.b, also pSD.d plus pSD.c1
     PSD_ENCLOSE       = 0.03   # pSD.c1
-    PSD_TO_NACTIV     = 0.18   # pSD.d
     CONT_SIZE         = 0.16   # Cnt.a
-    CONT_SPACE        = 0.18   # Cnt.b
-    CONT_ENCLOSE      = 0.07   # Cnt.c
-    METAL1_ENDCAP     = 0.05   # M1.c1
     VIA_SIZE          = 0.19   # V1.a, V2.a
-    VIA_SPACE         = 0.22   # V1.b, V2.b
     VIA_ENDCAP        = 0.05   # V1.c1, M2.c1, V2.c1, M3.c1
-    METAL1_SPACE      = 0.18   # M1.b
-    METAL2_SPACE      = 0.21   # M2.b
 
     # --- library -------------------------------------------------------------
 
