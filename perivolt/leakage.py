@@ -22,14 +22,15 @@ class Case:
     instances: int
     area_um2:  float
     element:   str
+    extracted: bool
 
 
 # One 5.68 um square has the N+ area of esd_dn_sq in a single instance
 CASES = [
-    Case("esd_dn_sq",     140, 140 * 0.48 * 0.48, "Xesd_dn_sq PAD_esd_dn_sq 0 esd_dn_sq"),
-    Case("esd_dn_lin",      4, 4 * 0.48 * 16.67,  "Xesd_dn_lin PAD_esd_dn_lin 0 esd_dn_lin"),
-    Case("one_equal",       1, 5.68 * 5.68,       "Xone_equal 0 PAD_one_equal dantenna w=5.68u l=5.68u"),
-    Case("one_segment",     1, 0.48 * 0.48,       "Xone_segment 0 PAD_one_segment dantenna w=0.48u l=0.48u"),
+    Case("esd_dn_sq",   140, 140 * 0.48 * 0.48, "Xesd_dn_sq PAD_esd_dn_sq 0 esd_dn_sq",                    True),
+    Case("esd_dn_lin",    4, 4 * 0.48 * 16.67,  "Xesd_dn_lin PAD_esd_dn_lin 0 esd_dn_lin",                 True),
+    Case("one_equal",     1, 5.68 * 5.68,       "Xone_equal 0 PAD_one_equal dantenna w=5.68u l=5.68u",       False),
+    Case("one_segment",   1, 0.48 * 0.48,       "Xone_segment 0 PAD_one_segment dantenna w=0.48u l=0.48u",   False),
 ]
 
 
@@ -48,10 +49,7 @@ def body(cases: list[Case]) -> str:
 
 
 def simulate(corner: spice.Corner, folder: Path, cases: list[Case] = CASES) -> dict[str, float]:
-    netlists = []
-    for case in cases:
-        if case.element.split()[-1] == case.name:
-            netlists.append(EXTRACTED / f"{case.name}.spice")
+    netlists = [EXTRACTED / f"{case.name}.spice" for case in cases if case.extracted]
     missing = [str(path) for path in netlists if not path.is_file()]
     if missing:
         raise spice.SimulationError("missing extracted netlists: " + ", ".join(missing) + "; run make extract")

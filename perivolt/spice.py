@@ -99,6 +99,8 @@ def parse(text: str, names: list[str]) -> dict[str, float]:
         if not match:
             continue
         name, value = match.groups()
+        if name in figures:
+            raise SimulationError(f"figure {name} printed twice")
         try:
             figures[name] = float(value)
         except ValueError as error:

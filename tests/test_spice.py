@@ -49,24 +49,16 @@ def test_parse_reads_named_figures():
     assert spice.parse(text, ["cin_ff", "cin_1g_ff"]) == {"cin_ff": 43.9546, "cin_1g_ff": 26.0}
 
 
-def test_parse_garbled_value_fails():
+@pytest.mark.parametrize("text", [
+    "cin_ff = 4.3x\n",
+    "cin_1g_ff = 26\n",
+    "Error: unknown subckt: xdut pad 0 esd_dn_sq\ncin_ff = 1\n",
+    "cin_ff = nan\n",
+    "cin_ff = 40\ncin_ff = 41\n",
+], ids=["garbled", "missing", "error line", "not finite", "printed twice"])
+def test_parse_refuses_bad_output(text):
     with pytest.raises(spice.SimulationError):
-        spice.parse("cin_ff = 4.3x\n", ["cin_ff"])
-
-
-def test_parse_missing_figure_fails():
-    with pytest.raises(spice.SimulationError):
-        spice.parse("cin_1g_ff = 26\n", ["cin_ff"])
-
-
-def test_parse_error_line_fails():
-    with pytest.raises(spice.SimulationError):
-        spice.parse("Error: unknown subckt: xdut pad 0 esd_dn_sq\ncin_ff = 1\n", ["cin_ff"])
-
-
-def test_parse_not_finite_fails():
-    with pytest.raises(spice.SimulationError):
-        spice.parse("cin_ff = nan\n", ["cin_ff"])
+        spice.parse(text, ["cin_ff"])
 
 
 # --- running ------------------------------------------------------------------
