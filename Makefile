@@ -4,11 +4,13 @@
 
 CELLS      := esd_dn_sq esd_dn_lin
 CONFIG     := signoff/perivolt.toml
+PDK_ROOT   ?= /opt/pdk
 KIT        := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 PYTHON     ?= python3
 KLAYOUT    ?= klayout
 MAGIC      ?= magic
 
+export PDK_ROOT
 export KLAYOUT_PATH := $(KIT)/klayout
 
 GDS        := $(CELLS:%=build/gds/%.gds)
