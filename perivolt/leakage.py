@@ -50,9 +50,6 @@ def body(cases: list[Case]) -> str:
 
 def simulate(corner: spice.Corner, folder: Path, cases: list[Case] = CASES) -> dict[str, float]:
     netlists = [EXTRACTED / f"{case.name}.spice" for case in cases if case.extracted]
-    missing = [str(path) for path in netlists if not path.is_file()]
-    if missing:
-        raise spice.SimulationError("missing extracted netlists: " + ", ".join(missing) + "; run make extract")
     text = spice.deck("per-instance leakage", corner, body(cases), netlists)
     names = [f"leak_{case.name}_na" for case in cases]
     figures = spice.run(text, folder, names)

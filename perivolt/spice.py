@@ -74,6 +74,9 @@ def header(corner: Corner) -> str:
 
 
 def deck(title: str, corner: Corner, body: str, includes: list[Path] = ()) -> str:
+    missing = [str(path) for path in includes if not Path(path).is_file()]
+    if missing:
+        raise SimulationError("missing netlists: " + ", ".join(missing) + "; run make extract")
     lines = [f"* {title} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C", header(corner)]
     lines += [f".include {Path(path).resolve()}" for path in includes]
     lines.append(body)
@@ -133,7 +136,5 @@ def run(text: str, folder: Path, names: list[str]) -> dict[str, float]:
 
 
 def bench(path: Path, netlist: Path, corner: Corner, folder: Path, names: list[str]) -> dict[str, float]:
-    if not Path(netlist).is_file():
-        raise SimulationError(f"{netlist} is missing; run make extract")
     text = deck(Path(path).stem, corner, bench_body(path), [netlist])
     return run(text, folder, names)

@@ -10,18 +10,12 @@ import pytest
 from perivolt import rows, spice
 
 
+# The card's series resistance sets a corner near 0.78 GHz, so the 1 GHz
+# figure must also lie well under the 10 kHz one
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 @pytest.mark.parametrize("cell", ["esd_dn_sq", "esd_dn_lin"])
 def test_input_capacitance_row(root, tmp_path, cell, corner):
     figures = spice.bench(root / "benches" / f"{cell}_ac.sp", root / "build" / "extracted" / f"{cell}.spice",
                           spice.corners()[corner], tmp_path, ["cin_ff", "cin_1g_ff"])
     assert rows.within(f"{cell}_cin", figures["cin_ff"]), f"{cell} at {corner}: {figures['cin_ff']} fF"
-
-
-# The card's series resistance sets a corner near 0.78 GHz, so the 1 GHz
-# figure must lie well under the 10 kHz one
-@pytest.mark.parametrize("cell", ["esd_dn_sq", "esd_dn_lin"])
-def test_capacitance_falls_by_one_gigahertz(root, tmp_path, cell):
-    figures = spice.bench(root / "benches" / f"{cell}_ac.sp", root / "build" / "extracted" / f"{cell}.spice",
-                          spice.corners()["tt"], tmp_path, ["cin_ff", "cin_1g_ff"])
     assert figures["cin_1g_ff"] < 0.8 * figures["cin_ff"]

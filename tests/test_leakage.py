@@ -69,3 +69,9 @@ def test_report_missing_figure_fails():
     results = {"tt": {"esd_dn_sq": 12.4}}
     with pytest.raises(spice.SimulationError):
         leakage.report(results, (85.0, 88.0))
+
+
+def test_study_without_extraction_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(leakage, "EXTRACTED", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        leakage.simulate(spice.corners()["tt"], tmp_path)
