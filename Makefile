@@ -2,7 +2,10 @@
 # Makefile: Perivolt layouts, extraction, views and sign-off
 # ---------------------------------------------------------------------------
 
-CELLS      := esd_dn_sq esd_dn_lin
+BLOCKS     := esd_dn_sq esd_dn_lin
+ROW_CELLS  := term_d100
+CELLS      := $(BLOCKS) $(ROW_CELLS)
+SITE       := PerivoltSlot
 CONFIG     := signoff/perivolt.toml
 PDK_ROOT   ?= /opt/pdk
 KIT        := $(PDK_ROOT)/ihp-sg13g2/libs.tech
@@ -20,7 +23,7 @@ HELPERS    := $(wildcard layout/*.rb)
 
 .PHONY: all gds extract lef views reports test pytest signoff pending clean
 
-all: gds extract lef reports
+all: gds extract lef demo reports
 
 # --- layout -----------------------------------------------------------------
 
@@ -39,18 +42,24 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice $(CONFIG)
 	signoff extract $(CONFIG) $*
 
+# --- demonstrator -----------------------------------------------------------
+
+include demo/demo.mk
+
 # --- views ------------------------------------------------------------------
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds layout/write_lef.tcl
+# Ports and their uses come from each schematic's PININFO line
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice layout/write_lef.tcl
 	@mkdir -p $(@D)
-	CELL=$* GDS=$< LEF=$@ PORTS="PAD:signal VSS:ground" \
-	  $(MAGIC) -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc layout/write_lef.tcl > $@.log 2>&1
+	CELL=$* GDS=$< LEF=$@ SCHEMATIC=cells/$*/$*.spice SITE=$(if $(filter $*,$(ROW_CELLS)),$(SITE)) \
+	  $(MAGIC) -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc layout/write_lef.tcl > $@.log 2>&1 \
+	  || { cat $@.log; rm -f $@; exit 1; }
 
 # Copy rebuilt abstracts over the committed ones
-views: $(LEF)
-	cp $(LEF) lef/
+views: $(LEF) $(DEMO_VIEW)
+	cp $(LEF) $(DEMO_VIEW) lef/
 
 # --- reports ----------------------------------------------------------------
 
@@ -63,10 +72,10 @@ reports/leakage.rst: $(EXTRACTED) perivolt/leakage.py perivolt/card.py perivolt/
 
 test: pytest signoff
 
-pytest: gds lef extract
+pytest: gds lef extract demo
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds lef
+signoff: gds lef demo
 	signoff run $(CONFIG)
 
 pending:

@@ -12,8 +12,8 @@ The rows state what covers each finding, not its result, and a covering part tha
 2 Findings
 ==========
 
-The table lists the fourteen findings in the order of the Perivolt Design Review.
-Only ``esd_dn_sq`` and ``esd_dn_lin`` exist so far, with their layouts, schematics, benches and one fault.
+The table lists the twenty-three findings in the order of the Perivolt Design Review.
+The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin`` and ``term_d100``, with their layouts, schematics, benches and one fault, and the demonstrator block holds ``term_d100``.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,8 @@ Only ``esd_dn_sq`` and ``esd_dn_lin`` exist so far, with their layouts, schemati
      - major
      - A single-body 50 Ω ``rppd`` leg that fits half the NWell band exceeds ±1% imbalance at mean ± 3σ.
      - Each leg is a series-parallel ``rppd`` array with at least 13 µm² of body.
-     - Not built yet: the imbalance Monte Carlo comes with ``term_d100``.
+     - The row ``term_d100_imbalance`` (bench ``term_d100_mc``, 30 samples at tt) in ``signoff run``, on legs of eight chains of two strips with 20.0 µm² of body each.
+       ``tests/test_layout.py`` holds the drawn body of each leg to at least 13 µm² and the N leg to the mirror of the P leg.
    * - 8
      - NMOS clamp leakage and channel length
      - major
@@ -91,14 +92,16 @@ Only ``esd_dn_sq`` and ``esd_dn_lin`` exist so far, with their layouts, schemati
      - An NMOS band from 0.30 µm to 1.44 µm breaks the NWell spacing rule NW.d and leaves too little Activ and pSD spacing to a kit-style tap.
      - The NMOS band runs from 0.40 µm to 1.43 µm from each VSS rail centre.
        ``layout/template.rb`` holds the band.
-     - Not built yet: kit DRC on a template test cell with Activ drawn at both band edges.
+     - Not built yet: ``drc`` and ``abutment`` in ``signoff run`` on the first cell with NMOS at both band edges, which is ``bias_ref``.
+       ``term_d100`` has no NMOS.
    * - 10
      - Routing tracks
      - major
      - The flow's ``make_tracks.tcl`` sets a 0.48 µm y pitch on Metal1 and Metal3, so a 7.56 µm slot holds 15.75 tracks.
        No in-cell y then lies on a track in every slot.
      - The demonstrator supplies its own ``MAKE_TRACKS`` with a 0.42 µm y pitch on Metal1 and Metal3.
-     - Not built yet: reading the Metal3 tracks and each template pin position in the routed DEF comes with the demonstrator.
+     - ``tests/test_routed.py`` reads the demonstrator's routed DEF with ``perivolt/grid.py``, which holds the Metal1 and Metal3 y tracks to 0.42 µm and every template pin to a track.
+       ``tests/test_grid.py`` runs it on small DEFs, among them one with a 0.48 µm pitch, which must fail.
    * - 11
      - Power via stacks over template cells
      - major
@@ -106,7 +109,8 @@ Only ``esd_dn_sq`` and ``esd_dn_lin`` exist so far, with their layouts, schemati
        A ``VBN`` on Metal3 over the VDD rail, or any Metal2 to Metal5 shape across a rail, shorts to the supply.
      - ``VBN`` moves to Metal3 at y = 2.94 µm.
        Metal2 to Metal5 keep 0.50 µm clear of each rail centre line except at crossings that the cell's datasheet lists, and template cells sit between TopMetal1 stripes.
-     - Not built yet: LVS of the routed block in ``signoff`` comes with the demonstrator.
+     - ``routed`` in ``signoff run``, whose LVS of the demonstrator's GDS would find a via stack on a template cell's metal as a short.
+       The demonstrator's placement script keeps template cells between TopMetal1 stripes.
    * - 12
      - Two limits in one rate row
      - minor
@@ -127,7 +131,67 @@ Only ``esd_dn_sq`` and ``esd_dn_lin`` exist so far, with their layouts, schemati
      - On the kit's ``CoreSite``, OpenROAD's detailed placer put double-height cells on odd row pairs with their VSS edges on VDD rails.
        The flow's grid connectivity check then failed on VDD.
      - Template cells use the project's own site ``PerivoltSlot``, which a block adds with ``ADDITIONAL_SITES``.
-     - Not built yet: the routed block's flow grid check and the ``routed`` LVS in ``signoff`` come with the demonstrator.
+     - The demonstrator's flow grid check in ``make demo`` and ``routed`` in ``signoff run``.
+       ``perivolt/grid.py`` holds every template cell to an R0 row pair, VSS edge down, in the routed DEF, and ``tests/test_grid.py`` runs it on a small DEF with a cell on an odd row pair, which must fail.
+
+   * - 15
+     - Silent abutment check on the own site
+     - major
+     - With no ``library.abuts``, ``signoff`` checks a cell on ``PerivoltSlot`` against itself alone and says nothing.
+       Named kit neighbours then showed CntB, Cnt.b and pSD.b errors from rail contacts on a 0.36 µm pitch and from a resistor implant near the cell side.
+     - ``library.abuts`` names kit neighbours, the taps copy the kit's pattern of one contact a site, and pSD keeps 0.38 µm inside the cell side.
+     - ``abutment`` in ``signoff run`` on ``term_d100``, with ``sg13g2_nand2_1``, ``sg13g2_dfrbp_1`` and ``sg13g2_fill_1`` as neighbours.
+       ``library.abuts`` also names ``sg13g2_decap_4`` and ``sg13g2_decap_8``, which the platform's fill step places beside row cells.
+   * - 16
+     - Metal5 over the rails
+     - minor
+     - The grid's via stack puts a Metal5 pad 0.31 µm either side of a rail centre, more than the 0.50 µm rail band allows for.
+     - Metal5 keeps 0.60 µm clear of each rail centre, and Metal2 to Metal4 keep 0.50 µm.
+     - Not built yet: ``routed`` DRC with a template cell under a TopMetal1 stripe, run once when a cell first uses Metal5.
+       ``term_d100`` uses no Metal5.
+   * - 17
+     - Buffer repair on analog nets
+     - major
+     - The repair step after global routing stopped with RSZ-0074 on the termination's ``VT`` net, which ends on two pins of one cell.
+     - The demonstrator sets its analog nets dont_touch before global routing.
+     - The demonstrator's flow run in ``make demo``, which CI runs.
+   * - 18
+     - Demonstrator input capacitance against the ranking figure
+     - major
+     - The ranking leaves out the per-instance model term, but the ``demo_cin`` row measures the raw AC figure, and ``esd_dn_sq`` alone reads 66.5 fF at ss on its schematic.
+     - The demonstrator chooses its ESD cell against the raw AC figure at tt and ss, summed with termination, receiver input and routes.
+     - Not built yet: ``demo_cin`` comes with the ESD cells and receiver at the demonstrator's pads.
+   * - 19
+     - Clamp width
+     - major
+     - ``sg13_lv_nmos`` at L = 0.13 µm leaks 128 nA at ss for 300 µm of width, over the 100 nA row.
+     - ``esd_ggn``, ``esd_gcn`` and ``esd_spn`` have at most 220 µm of total width.
+     - Not built yet: the clamp leakage rows come with the clamps.
+   * - 20
+     - Pad above VDD
+     - minor
+     - With ``VT`` up to 1.0 V and 150 mV on each leg the pad rises above VDD at ss, where the leakage rows do not look.
+     - ``VT`` is 0.87 V to 0.93 V, so the top of a 300 mV leg stays at or below VDD at ss.
+     - ``term_d100_dc`` prints the resistance with ``VT`` at 0.87 V and at 0.93 V.
+       Not built yet: the ``rx_cml`` and demonstrator benches at both ends of ``VT``.
+   * - 21
+     - Abutment neighbour
+     - minor
+     - ``library.abuts`` named a flip-flop that the demonstrator does not use.
+     - ``library.abuts`` names ``sg13g2_dfrbp_1``, the demonstrator's flip-flop.
+     - ``abutment`` in ``signoff run``.
+   * - 22
+     - Metal3 beside ``VBN``
+     - minor
+     - A 0.30 µm ``VBN`` on y = 2.94 µm leaves 0.17 µm to a minimum Metal3 wire on track k = 3, under the 0.21 µm spacing.
+     - ``VBN`` is 0.20 µm wide, which leaves 0.22 µm.
+     - ``drc`` in ``signoff run`` on ``term_d100``, whose ``VT`` pin lies on track k = 3, and ``routed`` DRC on the demonstrator, where the router reaches that pin.
+   * - 23
+     - Bias current over temperature
+     - major
+     - A constant-gm core with ``rppd`` spans about 2.2 times from −40 °C to 125 °C, more than the 1.67 that the start-up and current rows leave.
+     - The reference needs a current that is flat within those rows, for example through a resistor of higher temperature coefficient (``rsil``) or a falling branch.
+     - Not built yet: ``bias_ref_current`` at ss and ``bias_ref_startup`` at −40 °C come with ``bias_ref``.
 
 The fault that removes one segment's only contact from ``esd_dn_sq`` must fail LVS.
 It belongs to no finding.
@@ -184,9 +248,10 @@ A later reading of Perivolt Architecture found three more cases, listed here wit
    * - b
      - Nothing drives the termination centre tap ``VT`` or sets the common mode at the receiver input.
        With AC-coupled inputs and ``VT`` open, the pads drift towards 0 V and the NMOS input pair cuts off.
-     - ``VT`` becomes a demonstrator pin with a stated voltage range.
+     - ``VT`` becomes a demonstrator pin with a stated range of 0.87 V to 0.93 V (finding 20).
        The ``rx_cml`` and demonstrator benches run with AC-coupled inputs and ``VT`` at each end of that range.
-     - Not built yet, listed in ``signoff/pending``.
+     - ``VT`` is a pin of the demonstrator, and ``term_d100_dc`` runs at both ends of the range.
+       Not built yet: the ``rx_cml`` and demonstrator benches, listed in ``signoff/pending``.
    * - c
      - The ``rx_cml`` rows could pass with an ideal ``VBN``, while a ``bias_ref`` inside its own 40 µA to 60 µA row gives a tail current 1.2 times larger in the block.
      - Every ``rx_cml`` bench drives ``VBN`` from the extracted ``bias_ref`` at the same corner, loaded as in the demonstrator.

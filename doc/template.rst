@@ -7,9 +7,9 @@ Perivolt row template
 
 The receiver-side cells ``term_d100``, ``bias_ref``, ``rx_cml`` and ``cml2cmos`` share one double-height row template in IHP SG13G2.
 Channels stack on it, and the cells place and route beside the kit's standard cells.
-This datasheet restates the template numbers of Perivolt Architecture, section 2.
-``layout/template.rb`` holds the numbers that cell scripts read.
-No template cell is drawn in this release yet.
+This datasheet restates the template numbers of Perivolt Architecture, section 2, and describes what the template draws.
+``layout/template.rb`` holds the numbers that cell scripts read and draws the parts that every row cell shares.
+``term_d100`` is the first cell drawn on it.
 The ESD cells are blocks and do not use the template.
 
 2 Site and rows
@@ -103,7 +103,7 @@ P signal track k lies k pitches below the centre line, and each N signal track i
      - Use
    * - ``VBN``
      - 2.94
-     - bias rail, 0.30 µm wide, full width
+     - bias rail, 0.20 µm wide, full width
    * - Reserved
      - 4.62
      - mirror of ``VBN``, kept free for a second bias rail
@@ -115,8 +115,10 @@ P signal track k lies k pitches below the centre line, and each N signal track i
      - N half signals, mirror of each P track
 
 Signal pins are on Metal2, with P pins below the centre line and N pins at the mirrored y.
+Each signal pin is centred on a signal track, so the router reaches it with a Via2 from a Metal3 track.
 ``VBN`` is a pin that reaches both sides of the cell.
 Abutted cells share it, and the router can still reach it.
+A 0.20 µm ``VBN`` leaves 0.22 µm to a minimum Metal3 wire on track k = 3, over the 0.21 µm Metal3 spacing.
 
 5 Bands
 =======
@@ -138,30 +140,88 @@ Devices and upper metal keep to these bands.
 
 The NMOS band ends 0.31 µm short of the NWell, which keeps the NWell spacing and leaves room for a kit-style tap.
 A cell may cross a rail band only where its own datasheet lists the crossing.
+A resistor's or PMOS's pSD and EXTBlock keep 0.38 µm inside each cell side, because kit cells' pSD reaches 0.07 µm past their boundary and pSD.b and EXTB.c ask for 0.31 µm.
 
-6 Use in a block
+6 Drawn template
 ================
 
-A block places template cells on rows of ``PerivoltSlot``, which start on the kit's R0 rows, so every slot has VSS at its lower edge.
-It supplies the settings below (Perivolt Architecture, section 2).
+``Perivolt::Template.draw`` draws the shared parts of a row cell of a given number of sites, and the cell script then draws only its own devices and signal pins.
+The table lists what it draws.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 25 30 45
+
+   * - Part
+     - Layers
+     - Extent
+   * - VSS rails
+     - Metal1, with pin and label
+     - 0.44 µm wide on y = 0 and y = 7.56 µm, full width, labelled ``VSS`` twice
+   * - VDD rail
+     - Metal1, with pin and label
+     - 0.44 µm wide on y = 3.78 µm, full width
+   * - NWell band
+     - NWell
+     - y = 1.74 µm to y = 5.82 µm, 0.24 µm past each side
+   * - Substrate ties
+     - Activ, pSD, Cont
+     - Activ at rail y ± 0.15 µm over the full width, pSD from −0.07 µm to the width + 0.07 µm at rail y ± 0.18 µm
+   * - NWell tie
+     - Activ, Cont
+     - Activ at 3.78 µm ± 0.15 µm over the full width, inside the NWell
+   * - Tie contacts
+     - Cont
+     - one 0.16 µm contact a site on each rail, at x = 0.16 + 0.48·n µm
+   * - ``VBN``
+     - Metal3, with pin and label
+     - 0.20 µm wide on y = 2.94 µm, full width
+   * - Outline
+     - prBoundary (189/4)
+     - 0 to the width, 0 to 7.56 µm
+
+The taps copy the kit cells' pattern.
+With rail contacts on a 0.36 µm pitch, the abutment check against kit cells found CntB and Cnt.b errors, and the kit's one contact a site passed (Perivolt Design Review, finding 15).
+The two VSS rails are two pieces of one port, which the level above joins, so ``signoff`` is told ``joined = ["VSS"]``.
+
+The LEF abstract of a row cell is written by Magic from the GDS with ``layout/write_lef.tcl``.
+Magic reads the outline as the cell's fixed bounding box, and the abstract takes class CORE, site ``PerivoltSlot`` and symmetry X Y.
+The ports, their order and their uses come from the ``*.PININFO`` line of the cell's schematic.
+
+7 Use in a block
+================
+
+A block places template cells on rows of ``PerivoltSlot``, which start on the kit's R0 rows, so every slot has VSS at its lower edge.
+The demonstrator in ``demo/`` is the reference use, and it supplies the settings below (Perivolt Architecture, section 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
 
    * - Setting
-     - Value
+     - Value in the demonstrator
      - Reason
    * - ``ADDITIONAL_SITES``
      - ``PerivoltSlot``
      - adds the project's site to the OpenROAD-flow-scripts rows
+   * - ``CORE_AREA``
+     - lower edge on a whole slot, height a whole number of slots
+     - the floorplan moves the core's lower edge to a multiple of 7.56 µm once the site is added
    * - ``MAKE_TRACKS``
-     - 0.42 µm y pitch on Metal1 and Metal3
+     - ``demo/make_tracks.tcl``, 0.42 µm y pitch and offset 0 on Metal1 and Metal3
      - the flow's own ``make_tracks.tcl`` uses a 0.48 µm pitch
-   * - Placement
-     - template cells between TopMetal1 stripes
-     - keeps power via stacks off the cells
+   * - ``POST_FLOORPLAN_TCL``
+     - ``demo/place_rows.tcl``, each template cell R0 and FIRM on an even slot, between TopMetal1 stripes
+     - keeps power via stacks off the cells, before the grid is built
+   * - ``PRE_GLOBAL_ROUTE_TCL``
+     - ``demo/analog_nets.tcl``, dont_touch on the ``INP``, ``INN`` and ``VT`` nets
+     - the repair step after global routing stops with RSZ-0074 on a net that ends on two pins of one cell
 
 The block's power grid drops via stacks from Metal1 to TopMetal1 on every rail under each TopMetal1 stripe.
 OpenROAD's grid generator does not look inside standard cells.
-The rail bands keep those stacks clear of ``VBN`` and of signal metal.
+The rail bands keep those stacks clear of ``VBN`` and of signal metal, and the placement keeps them off the cells' listed crossings.
+
+``make_tracks`` adds its pattern to an existing grid, so the demonstrator's script destroys the platform's Metal1 and Metal3 grids before it makes its own.
+The ``PerivoltSlot`` rows alternate R0 and MX like the kit's rows, so only every other slot is an R0 slot, and the placement script refuses an odd one.
+The platform's TopMetal1 stripes alternate VDD and VSS every 37.8 µm and are 2.2 µm wide.
+With a 1.0 µm margin on each side of a stripe, a template cell of up to 33.6 µm fits between two stripes.

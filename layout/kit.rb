@@ -6,15 +6,20 @@
 module Perivolt
   module Kit
 
-    # --- layers (GDS layer, datatype) ----------------------------------------
+    # --- layers (GDS layer, datatype) ---------------------------------------
 
     LAYERS = {
       activ:       [1, 0],
+      nwell:       [31, 0],
       psd:         [14, 0],
       cont:        [6, 0],
       metal1:      [8, 0],
+      metal1_pin:  [8, 2],
+      metal1_text: [8, 25],
       via1:        [19, 0],
       metal2:      [10, 0],
+      metal2_pin:  [10, 2],
+      metal2_text: [10, 25],
       via2:        [29, 0],
       metal3:      [30, 0],
       metal3_pin:  [30, 2],
@@ -22,7 +27,7 @@ module Perivolt
       boundary:    [189, 4],
     }
 
-    # --- rules used by the generators (um) -----------------------------------
+    # --- rules used by the generators (um) ----------------------------------
 
     GRID              = 0.005
     ACTIV_SPACE       = 0.21   # Act.b, also pSD.d plus pSD.c1
@@ -31,7 +36,7 @@ module Perivolt
     VIA_SIZE          = 0.19   # V1.a, V2.a
     VIA_ENDCAP        = 0.05   # V1.c1, M2.c1, V2.c1, M3.c1
 
-    # --- library -------------------------------------------------------------
+    # --- library ------------------------------------------------------------
 
     def self.library
       lib = RBA::Library.library_by_name("SG13_dev", "sg13g2")
@@ -63,7 +68,7 @@ module Perivolt
       format("%.4gu", value_um)
     end
 
-    # --- dantenna ------------------------------------------------------------
+    # --- dantenna -----------------------------------------------------------
 
     # Pass the parameters as a list in the order of the Python declaration,
     # because the PCell declaration shows no parameters to Ruby.
@@ -76,7 +81,19 @@ module Perivolt
       layout.add_pcell_variant(lib, lib.layout.pcell_id("dantenna"), params)
     end
 
-    # --- shapes --------------------------------------------------------------
+    # --- rppd ---------------------------------------------------------------
+
+    # Draw one straight body along y with no bends and one segment. The PCell
+    # recomputes R, so only w and l shape the layout.
+    def self.rppd(layout, width, length)
+      params = ["8", "Selected", "l", "No", "res_rppd", "1k", eng(width), eng(length), "0", "0.18u",
+                "1m", "sub!", "0.5u", "0.5u", "0.18u", "260.0", "0.0", "35e-6", "170e-6", "0.4e-6",
+                "No", "1", "0.0", "1", "None", "2u"].map { |v| utf8(v) }
+      lib = library
+      layout.add_pcell_variant(lib, lib.layout.pcell_id("rppd"), params)
+    end
+
+    # --- shapes -------------------------------------------------------------
 
     def self.box(cell, layer, x1, y1, x2, y2)
       cell.shapes(layer).insert(RBA::DBox.new(x1, y1, x2, y2))

@@ -1,7 +1,9 @@
 # encoding: utf-8
 # ---------------------------------------------------------------------------
-# template.rb: Perivolt double-height row template numbers
+# template.rb: Perivolt double-height row template
 # ---------------------------------------------------------------------------
+
+require_relative "kit"
 
 module Perivolt
   module Template
@@ -26,6 +28,13 @@ module Perivolt
     NWELL_TOP       = 5.82
     NWELL_OVERHANG  = 0.24
 
+    # Copy the kit cells' tap pattern of one contact a site and implant
+    # 0.07 um past each side, which abuts them without CntB and Cnt.b faults
+    TAP_ACTIV_HALF   = 0.15
+    TAP_IMPLANT_HALF = 0.18
+    TAP_IMPLANT_PAST = 0.07
+    TAP_CONTACT_X    = 0.16
+
     # --- tracks and pins ----------------------------------------------------
 
     TRACK_LAYERS    = %w[Metal1 Metal3].freeze
@@ -35,7 +44,7 @@ module Perivolt
     # Give VBN and the reserved track as y, because their track numbers
     # count upwards from the centre line while P signal tracks count downwards
     VBN_LAYER       = "Metal3"
-    VBN_WIDTH       = 0.30
+    VBN_WIDTH       = 0.20
     VBN_Y           = 2.94
     RESERVED_Y      = 4.62
 
@@ -50,6 +59,10 @@ module Perivolt
 
     NMOS_BAND_NEAR   = 0.40
     NMOS_BAND_FAR    = 1.43
+
+    # Keep pSD and EXTBlock this far inside each side, because kit cells'
+    # pSD reaches 0.07 um past their boundary and pSD.b and EXTB.c need 0.31
+    IMPLANT_INSIDE   = 0.38
 
     # --- helpers ------------------------------------------------------------
 
@@ -90,6 +103,10 @@ module Perivolt
       end
     end
 
+    def implant_clear?(left, right, width)
+      left >= snap(IMPLANT_INSIDE) && right <= snap(width - IMPLANT_INSIDE)
+    end
+
     def rail_band_clear?(bottom, top)
       rail_y.all? do |rail|
         top <= snap(rail - RAIL_BAND_CLEAR) || bottom >= snap(rail + RAIL_BAND_CLEAR)
@@ -112,6 +129,50 @@ module Perivolt
         raise ArgumentError, "cell width #{width} um is not a whole number of #{SITE_WIDTH} um sites"
       end
       width_nm / site_nm
+    end
+
+    # --- drawing ------------------------------------------------------------
+
+    # Draw the parts that every row cell shares: rails, well, taps, VBN and
+    # the outline. The cell draws its own devices and signal pins.
+    def draw(layout, cell, sites)
+      width = width_for_sites(sites)
+      layer = ->(key) { Perivolt::Kit.layer(layout, key) }
+      kit = Perivolt::Kit
+
+      # rails and their pins
+      half = RAIL_WIDTH / 2.0
+      rails = VSS_RAIL_Y.map { |y| ["VSS", y] } + [["VDD", VDD_RAIL_Y]]
+      rails.each do |net, y|
+        area = RBA::DBox.new(0, y - half, width, y + half)
+        cell.shapes(layer.(:metal1)).insert(area)
+        cell.shapes(layer.(:metal1_pin)).insert(area)
+        kit.label(cell, layer.(:metal1_text), net, snap(width / 2.0), y)
+      end
+
+      # NWell band
+      kit.box(cell, layer.(:nwell), -NWELL_OVERHANG, NWELL_BOTTOM, snap(width + NWELL_OVERHANG), NWELL_TOP)
+
+      # taps: substrate under VSS, well under VDD
+      contacts = (0...sites).map { |site| snap(TAP_CONTACT_X + site * SITE_WIDTH + kit::CONT_SIZE / 2.0) }
+      rail_y.each do |y|
+        kit.box(cell, layer.(:activ), 0, snap(y - TAP_ACTIV_HALF), width, snap(y + TAP_ACTIV_HALF))
+        contacts.each { |x| kit.square(cell, layer.(:cont), x, y, kit::CONT_SIZE) }
+      end
+      VSS_RAIL_Y.each do |y|
+        kit.box(cell, layer.(:psd), -TAP_IMPLANT_PAST, snap(y - TAP_IMPLANT_HALF),
+                snap(width + TAP_IMPLANT_PAST), snap(y + TAP_IMPLANT_HALF))
+      end
+
+      # VBN rail, a pin at both sides
+      vbn = RBA::DBox.new(0, snap(VBN_Y - VBN_WIDTH / 2.0), width, snap(VBN_Y + VBN_WIDTH / 2.0))
+      cell.shapes(layer.(:metal3)).insert(vbn)
+      cell.shapes(layer.(:metal3_pin)).insert(vbn)
+      kit.label(cell, layer.(:metal3_text), "VBN", snap(width / 2.0), VBN_Y)
+
+      # outline
+      kit.box(cell, layer.(:boundary), 0, 0, width, CELL_HEIGHT)
+      width
     end
 
   end

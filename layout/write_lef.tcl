@@ -1,34 +1,109 @@
 # ---------------------------------------------------------------------------
-# write_lef.tcl: Magic LEF abstract of a block from its GDS
+# write_lef.tcl: Magic LEF abstract of a cell from its GDS
 # ---------------------------------------------------------------------------
 
-set cell   $::env(CELL)
-set gds    $::env(GDS)
-set output $::env(LEF)
-set ports  $::env(PORTS)
+set cell      $::env(CELL)
+set gds       $::env(GDS)
+set output    $::env(LEF)
+set schematic $::env(SCHEMATIC)
+set site      [expr {[info exists ::env(SITE)] ? $::env(SITE) : ""}]
 
-# read layout
+proc fail {message} {
+    puts stderr "write_lef: $message"
+    exit 1
+}
+
+# --- ports from the schematic -----------------------------------------------
+
+# Read the CDL pin line (*.PININFO NAME:KIND ...), whose kinds are I, O, B
+# for signals and P, G for power and ground
+proc pininfo {path} {
+    if {[catch {open $path r} handle]} { fail "cannot read $path" }
+    set found {}
+    while {[gets $handle line] >= 0} {
+        if {![regexp -nocase {^\*\.PININFO\s+(.*)$} $line -> fields]} { continue }
+        foreach field $fields {
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*):([IOBPG])$} $field -> name kind]} {
+                fail "$path: unreadable pin '$field'"
+            }
+            if {[dict exists $found $name]} { fail "$path: pin $name given twice" }
+            dict set found $name $kind
+        }
+    }
+    close $handle
+    if {[dict size $found] == 0} { fail "$path: no *.PININFO line" }
+    return $found
+}
+
+set pins [pininfo $schematic]
+set kinds {
+    I {input  signal}
+    O {output signal}
+    B {inout  signal}
+    P {inout  power}
+    G {inout  ground}
+}
+
+# --- read layout ------------------------------------------------------------
+
 gds readonly true
 gds read $gds
 load $cell
 select top cell
 
-# labels to ports
+# --- labels to ports --------------------------------------------------------
+
 port makeall
-foreach entry $ports {
-    lassign [split $entry :] name use
-    select clear
-    goto $name
-    select area label
-    port class inout
-    port use $use
+set indices {}
+set index [port first]
+while {$index != -1} {
+    lappend indices $index
+    set index [port $index next]
 }
 
-# abstract
-lef write $output -hide
+# Renumber past the label count first, so no new index meets an old one
+set names [dict keys $pins]
+set offset [expr {[llength $indices] + [llength $names] + 1}]
+set labelled {}
+foreach index $indices {
+    set name [port $index name]
+    set position [lsearch -exact $names $name]
+    if {$position < 0} { fail "label $name is not a pin of the schematic" }
+    lassign [dict get $kinds [dict get $pins $name]] class use
+    port $index class $class
+    port $index use $use
+    port $index index [expr {$offset + $position}]
+    lappend labelled $name
+}
+foreach name $names {
+    if {[lsearch -exact $labelled $name] < 0} { fail "pin $name has no label in the layout" }
+}
+set index [port first]
+while {$index != -1} {
+    set next [port $index next]
+    port $index index [expr {$index - $offset + 1}]
+    set index $next
+}
 
-# generator note
-set handle [open $output r]
+# --- abstract ---------------------------------------------------------------
+
+# A row cell takes its size from the outline and sits on the project's
+# site; a block hides its inside
+if {$site ne ""} {
+    if {[catch {property FIXED_BBOX} outline] || [llength $outline] != 4} {
+        fail "$cell has no outline on the boundary layer"
+    }
+    property LEFclass CORE
+    property LEFsite $site
+    property LEFsymmetry "X Y"
+    lef write $output -toplayer -nomaster -pinonly
+} else {
+    lef write $output -hide
+}
+
+# --- generator note ---------------------------------------------------------
+
+if {[catch {open $output r} handle]} { fail "Magic wrote no $output" }
 set body [read $handle]
 close $handle
 set handle [open $output w]

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_layout.py: drawn ESD blocks and generator limits
+# test_layout.py: drawn cells and generator limits
 # ---------------------------------------------------------------------------
 
 import os
@@ -11,8 +11,12 @@ import pytest
 RECOG_DIODE = (99, 31)
 ACTIV       = (1, 0)
 CONT        = (6, 0)
+POLY_RES    = (128, 0)
+METAL1_TEXT = (8, 25)
+METAL2_TEXT = (10, 25)
 METAL3_PIN  = (30, 2)
 METAL3_TEXT = (30, 25)
+HEIGHT      = 7.56
 
 
 def flat(root, name):
@@ -69,6 +73,34 @@ def test_pins_are_labelled_on_metal3(root, name):
         assert pins.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1
 
 
+def labels(layout, top, pair):
+    found = []
+    for shape in top.shapes(layout.layer(*pair)).each():
+        found.append((shape.text.string, round(shape.text.trans.disp.y * layout.dbu, 3)))
+    return sorted(found)
+
+
+# --- term_d100 --------------------------------------------------------------
+
+def test_termination_legs_are_mirrored_and_large_enough(root):
+    layout, top = flat(root, "term_d100")
+    bodies = region(layout, top, POLY_RES)
+    middle = round(HEIGHT / 2 / layout.dbu)
+    width = top.bbox().right
+    lower = bodies & db.Region(db.Box(0, 0, width, middle))
+    upper = bodies & db.Region(db.Box(0, middle, width, 2 * middle))
+    assert lower.count() == upper.count() == 16
+    assert lower.area() * layout.dbu ** 2 >= 13.0
+    assert (upper.transformed(db.Trans(db.Trans.M0, db.Vector(0, 2 * middle))) ^ lower).is_empty()
+
+
+def test_termination_pins_sit_on_template_tracks(root):
+    layout, top = flat(root, "term_d100")
+    assert labels(layout, top, METAL2_TEXT) == [("INN", 5.46), ("INP", 2.10), ("VT", 2.52), ("VT", 5.04)]
+    assert labels(layout, top, METAL3_TEXT) == [("VBN", 2.94)]
+    assert labels(layout, top, METAL1_TEXT) == [("VDD", 3.78), ("VSS", 0.0), ("VSS", 7.56)]
+
+
 def test_generator_limits(root):
     environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
     result = subprocess.run(["klayout", "-zz", "-r", str(root / "tests" / "cases" / "generator_edges.rb")],
@@ -80,6 +112,8 @@ def test_generator_limits(root):
                      "track 8: refused (ArgumentError)", "sites 25: 12.0",
                      "track 3: 2.52 mirror 5.04", "track 7: 0.84 mirror 6.72",
                      "clear 1.0 to 1.2: true", "clear 0.4 to 0.6: false",
+                     "implant 0.38 to 11.62: true", "implant 0.375 to 11.62: false",
+                     "implant 0.38 to 11.625: false",
                      "nmos bands: [[0.4, 1.43], [6.13, 7.16]]",
                      "grid 17: 7.14", "grid 18: refused (ArgumentError)"]:
         assert expected in lines

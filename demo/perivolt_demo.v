@@ -1,0 +1,46 @@
+// ---------------------------------------------------------------------------
+// perivolt_demo.v: demonstrator block of Perivolt row cells
+// ---------------------------------------------------------------------------
+
+module perivolt_demo (
+    inout  DATA_INP,
+    inout  DATA_INN,
+    inout  CLOCK_INP,
+    inout  CLOCK_INN,
+    inout  VT,
+    input  D,
+    input  CLK,
+    input  RESET_B,
+    output Q,
+    output Q_N
+);
+
+    // --- data channel ------------------------------------------------------
+
+    term_d100 data_term (
+        .INP (DATA_INP),
+        .INN (DATA_INN),
+        .VT  (VT),
+        .VBN ()
+    );
+
+    // --- clock channel -----------------------------------------------------
+
+    term_d100 clock_term (
+        .INP (CLOCK_INP),
+        .INN (CLOCK_INN),
+        .VT  (VT),
+        .VBN ()
+    );
+
+    // --- kit flip-flop -----------------------------------------------------
+
+    sg13g2_dfrbp_1 data_flop (
+        .D       (D),
+        .CLK     (CLK),
+        .RESET_B (RESET_B),
+        .Q       (Q),
+        .Q_N     (Q_N)
+    );
+
+endmodule

@@ -1,0 +1,14 @@
+// ---------------------------------------------------------------------------
+// stubs.v: synthesis black boxes of the row cells
+// ---------------------------------------------------------------------------
+
+(* blackbox *)
+module term_d100 (
+    inout INP,
+    inout INN,
+    inout VT,
+    inout VBN,
+    inout VDD,
+    inout VSS
+);
+endmodule

@@ -1,0 +1,20 @@
+# ---------------------------------------------------------------------------
+# test_routed.py: template tracks and row pairs of the demonstrator
+# ---------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+from perivolt import grid
+
+RESULTS  = Path("build/demo/results/ihp-sg13g2/perivolt_demo/base")
+PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "lef"
+
+
+def test_demonstrator_keeps_template_tracks_and_row_pairs(root):
+    routed = root / RESULTS / "6_final.def"
+    assert routed.is_file(), f"{routed} is missing; run make demo"
+    views = [root / "build" / "lef" / "term_d100.lef", PLATFORM / "sg13g2_stdcell.lef"]
+    result = grid.check(routed, views)
+    assert result.passed, "\n".join(result.lines())
+    assert result.cells == 2
