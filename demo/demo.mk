@@ -2,8 +2,9 @@
 # demo.mk: demonstrator block through OpenROAD-flow-scripts
 # ---------------------------------------------------------------------------
 
+# The top Makefile's ROW_CELLS names the row cells that the block places
+
 FLOW_HOME    ?= /opt/orfs/flow
-DEMO_CELLS   := term_d100
 DEMO_WORK    := build/demo
 DEMO_RESULTS := $(DEMO_WORK)/results/ihp-sg13g2/perivolt_demo/base
 DEMO_LOG     := $(DEMO_WORK)/flow.log
@@ -14,7 +15,7 @@ DEMO_DEF     := $(DEMO_RESULTS)/6_final.def
 DEMO_LEF     := $(DEMO_RESULTS)/perivolt_demo.lef
 DEMO_VIEW    := build/lef/perivolt_demo.lef
 
-DEMO_VIEWS   := lef/perivolt_site.lef $(DEMO_CELLS:%=build/lef/%.lef) $(DEMO_CELLS:%=build/gds/%.gds)
+DEMO_VIEWS   := lef/perivolt_site.lef $(ROW_CELLS:%=build/lef/%.lef) $(ROW_CELLS:%=build/gds/%.gds)
 DEMO_SOURCES := $(wildcard demo/*.v demo/*.sdc demo/*.tcl demo/*.mk)
 
 .PHONY: demo
@@ -32,7 +33,7 @@ $(DEMO_ODB) $(DEMO_GDS) $(DEMO_DEF) $(DEMO_LEF) &: $(DEMO_VIEWS) $(DEMO_SOURCES)
 	  DESIGN_CONFIG=$(CURDIR)/demo/config.mk \
 	  WORK_HOME=$(CURDIR)/$(DEMO_WORK) \
 	  PERIVOLT_HOME=$(CURDIR) \
-	  ROW_CELLS="$(DEMO_CELLS)" \
+	  ROW_CELLS="$(ROW_CELLS)" \
 	  NUM_CORES=$$(nproc) > $(DEMO_LOG) 2>&1 \
 	  || { tail -n 40 $(DEMO_LOG); exit 1; }
 	@tail -n 22 $(DEMO_LOG)
