@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 BLOCKS     := esd_dn_sq esd_dn_lin
-ROW_CELLS  := term_d100
+ROW_CELLS  := term_d100 bias_ref
 CELLS      := $(BLOCKS) $(ROW_CELLS)
 SITE       := PerivoltSlot
 CONFIG     := signoff/perivolt.toml
@@ -31,9 +31,12 @@ gds: $(GDS)
 
 .SECONDEXPANSION:
 
+# Give each run its own temporary folder, because the kit's PCell library
+# writes and deletes files of fixed names there, and parallel runs collide
 build/gds/%.gds: cells/$$*/$$*.rb $(HELPERS)
 	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -r $< -rd output=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r $< -rd output=$@; \
+	  status=$$?; rm -rf $$scratch; exit $$status
 
 # --- extraction -------------------------------------------------------------
 

@@ -4,7 +4,7 @@
 
 # Shield these nets from repair, which after global routing stopped with
 # RSZ-0074 on VT, a net that reaches both terminations
-set analog_pins {INP INN VT}
+set analog_pins {INP INN VT VBN IOUT}
 
 foreach instance [[ord::get_db_block] getInsts] {
     set site [[$instance getMaster] getSite]

@@ -9,7 +9,7 @@ export DESIGN_NICKNAME = perivolt_demo
 # --- row cells --------------------------------------------------------------
 
 PERIVOLT_HOME ?= $(abspath $(DESIGN_DIR)/..)
-ROW_CELLS     ?= term_d100
+ROW_CELLS     ?= term_d100 bias_ref
 SITE_LEF      ?= $(PERIVOLT_HOME)/lef/perivolt_site.lef
 ROW_LEF       ?= $(ROW_CELLS:%=$(PERIVOLT_HOME)/build/lef/%.lef)
 ROW_GDS       ?= $(ROW_CELLS:%=$(PERIVOLT_HOME)/build/gds/%.gds)
@@ -32,6 +32,15 @@ export CORE_AREA = 20.16 22.68 120.96 128.52
 
 export MAKE_TRACKS        = $(DESIGN_DIR)/make_tracks.tcl
 export POST_FLOORPLAN_TCL = $(DESIGN_DIR)/place_rows.tcl
+
+# --- power grid -------------------------------------------------------------
+
+# Space the TopMetal1 stripes 75.6 um apart, twice the platform's, so a gap
+# holds bias_ref; place_rows.tcl keeps the row cells out from under them
+export PDN_TCL                = $(DESIGN_DIR)/pdn.tcl
+export PERIVOLT_STRIPE_OFFSET = 13.6
+export PERIVOLT_STRIPE_PITCH  = 151.2
+export PERIVOLT_STRIPE_WIDTH  = 2.2
 
 # --- place and route --------------------------------------------------------
 

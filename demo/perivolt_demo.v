@@ -8,6 +8,8 @@ module perivolt_demo (
     inout  CLOCK_INP,
     inout  CLOCK_INN,
     inout  VT,
+    inout  VBN,
+    inout  IOUT,
     input  D,
     input  CLK,
     input  RESET_B,
@@ -31,6 +33,13 @@ module perivolt_demo (
         .INN (CLOCK_INN),
         .VT  (VT),
         .VBN ()
+    );
+
+    // --- bias --------------------------------------------------------------
+
+    bias_ref bias (
+        .VBN  (VBN),
+        .IOUT (IOUT)
     );
 
     // --- kit flip-flop -----------------------------------------------------

@@ -6,15 +6,17 @@
 # Cells that share a slot go left to right in the order given.
 set placements {
     data_term   4
+    bias        6
     clock_term  8
 }
 
-# TopMetal1 stripes of the platform's pdn.tcl. Their centres sit at the
-# offset from the core's edge and every half pitch after it, VSS and VDD
-# in turn, and each carries via stacks down to every Metal1 rail.
-set stripe_offset 13.6
-set stripe_pitch  75.6
-set stripe_width  2.2
+# TopMetal1 stripes of pdn.tcl, from the values that config.mk exports.
+# Their centres sit at the offset from the core's edge and every half pitch
+# after it, VSS and VDD in turn, and each carries via stacks down to every
+# Metal1 rail.
+set stripe_offset $::env(PERIVOLT_STRIPE_OFFSET)
+set stripe_pitch  $::env(PERIVOLT_STRIPE_PITCH)
+set stripe_width  $::env(PERIVOLT_STRIPE_WIDTH)
 set stripe_margin 1.0
 
 # Pass values as arguments, because the flow sources this file inside a

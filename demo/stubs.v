@@ -12,3 +12,12 @@ module term_d100 (
     inout VSS
 );
 endmodule
+
+(* blackbox *)
+module bias_ref (
+    inout VBN,
+    inout IOUT,
+    inout VDD,
+    inout VSS
+);
+endmodule

@@ -13,7 +13,7 @@ The rows state what covers each finding, not its result, and a covering part tha
 ==========
 
 The table lists the twenty-three findings in the order of the Perivolt Design Review.
-The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin`` and ``term_d100``, with their layouts, schematics, benches and one fault, and the demonstrator block holds ``term_d100``.
+The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100`` and ``bias_ref``, with their layouts, schematics, benches and three faults, and the demonstrator block holds ``term_d100`` and ``bias_ref``.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,9 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin`` and ``term_d100``, with
        A reference without a start-up device still started within 1 µs of a 1 µs VDD ramp.
      - The bench starts from a forced zero-current state and measures the time to an absolute 36 µA, at −40 °C and 125 °C.
        A fault that removes the start-up device must fail this row.
-     - Not built yet: the start-up bench and its fault come with ``bias_ref``.
+     - The row ``bias_ref_startup`` (bench ``bias_ref_startup``) in ``signoff run``, at −40 °C and 125 °C at tt and ss, gives 5.22 ns to 25.98 ns.
+       The fault ``bias_ref_startup_removed`` removes the start-up device MS3 from layout and schematic and must fail that row.
+       In ``signoff run`` it gave no start within the 2.2 µs run at −40 °C at tt and ss, so the row fails there, while leakage started it in 245 ns at tt and 662 ns at ss at 125 °C.
    * - 6
      - Bias mismatch row around a nominal that does not exist yet
      - major
@@ -72,7 +74,11 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin`` and ``term_d100``, with
        The kit's ``rppd`` mismatch also shifts the mean.
      - Spread and centring are judged apart.
        The mirror output has σ/mean ≤ 1.67%, the mirror ratio has mean ± 3σ within 0.95 to 1.05, and the reference current stays within 40 µA to 60 µA.
-     - Not built yet: the Monte Carlo bench and the fault that narrows the mirror output device by 10% come with ``bias_ref``.
+     - The rows ``bias_ref_spread`` and ``bias_ref_ratio`` (bench ``bias_ref_mc``, 30 samples at tt) in ``signoff run``.
+       The ratio gives 0.971 to 1.018 at mean ± 3σ.
+       The spread gives σ/mean = 1.81% against 1.67%, and stays open in ``signoff/pending`` (``doc/bias_ref.rst``, section 7).
+       The fault ``bias_ref_mirror_narrowed`` narrows M5 by 10% in layout and schematic and must fail the ratio row.
+       In ``signoff run`` it gave a ratio of 0.870 to 0.927 at mean ± 3σ.
    * - 7
      - Termination imbalance
      - major
@@ -92,8 +98,9 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin`` and ``term_d100``, with
      - An NMOS band from 0.30 µm to 1.44 µm breaks the NWell spacing rule NW.d and leaves too little Activ and pSD spacing to a kit-style tap.
      - The NMOS band runs from 0.40 µm to 1.43 µm from each VSS rail centre.
        ``layout/template.rb`` holds the band.
-     - Not built yet: ``drc`` and ``abutment`` in ``signoff run`` on the first cell with NMOS at both band edges, which is ``bias_ref``.
-       ``term_d100`` has no NMOS.
+     - ``drc`` and ``abutment`` in ``signoff run`` on ``bias_ref``, whose NMOS Activ reaches both band edges.
+       The first draft of ``bias_ref`` drew 1.03 µm gates from edge to edge and failed pSD.j at every gate, because a gate needs 0.30 µm to the tap's pSD, which ends 0.18 µm from the rail centre.
+       Gates therefore start 0.48 µm from the rail centre, and only source and drain Activ reaches 0.40 µm, as tabs on the dummy devices (``doc/template.rst``, section 5).
    * - 10
      - Routing tracks
      - major
@@ -191,7 +198,8 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin`` and ``term_d100``, with
      - major
      - A constant-gm core with ``rppd`` spans about 2.2 times from −40 °C to 125 °C, more than the 1.67 that the start-up and current rows leave.
      - The reference needs a current that is flat within those rows, for example through a resistor of higher temperature coefficient (``rsil``) or a falling branch.
-     - Not built yet: ``bias_ref_current`` at ss and ``bias_ref_startup`` at −40 °C come with ``bias_ref``.
+     - ``bias_ref`` uses ``rsil``. The rows ``bias_ref_current`` (42.21 µA at ss and 125 °C) and ``bias_ref_startup`` (5.22 ns at tt and 17.46 ns at ss, both at −40 °C) in ``signoff run``.
+       A sweep from −40 °C to 125 °C keeps the current between 42.2 µA and 61.6 µA at tt and ss (``doc/bias_ref.rst``, section 6).
 
 The fault that removes one segment's only contact from ``esd_dn_sq`` must fail LVS.
 It belongs to no finding.

@@ -9,7 +9,7 @@ The receiver-side cells ``term_d100``, ``bias_ref``, ``rx_cml`` and ``cml2cmos``
 Channels stack on it, and the cells place and route beside the kit's standard cells.
 This datasheet restates the template numbers of Perivolt Architecture, section 2, and describes what the template draws.
 ``layout/template.rb`` holds the numbers that cell scripts read and draws the parts that every row cell shares.
-``term_d100`` is the first cell drawn on it.
+``term_d100`` and ``bias_ref`` are drawn on it.
 The ESD cells are blocks and do not use the template.
 
 2 Site and rows
@@ -131,16 +131,27 @@ Devices and upper metal keep to these bands.
 
    * - Band
      - Extent
-   * - NMOS devices
+   * - NMOS Activ
      - 0.40 µm to 1.43 µm from each VSS rail centre
+   * - NMOS gates
+     - 0.48 µm to 1.43 µm from each VSS rail centre
    * - PMOS devices and resistors
      - inside the NWell band
    * - Rail bands
      - Metal2 to Metal5 keep 0.50 µm clear of each rail centre line
 
 The NMOS band ends 0.31 µm short of the NWell, which keeps the NWell spacing and leaves room for a kit-style tap.
+An NMOS gate keeps 0.30 µm from the tap's pSD (pSD.j), and that pSD ends 0.18 µm from the rail centre, so gates start 0.48 µm from it.
+Only source and drain Activ reaches the band's near edge at 0.40 µm.
+``bias_ref`` draws such Activ tabs on its dummy devices, so the kit's DRC and the abutment check see NMOS Activ at both band edges.
+Its first draft had 1.03 µm gates from edge to edge and failed pSD.j at every gate.
 A cell may cross a rail band only where its own datasheet lists the crossing.
-A resistor's or PMOS's pSD and EXTBlock keep 0.38 µm inside each cell side, because kit cells' pSD reaches 0.07 µm past their boundary and pSD.b and EXTB.c ask for 0.31 µm.
+A resistor's or PMOS's pSD and EXTBlock keep 0.47 µm inside each cell side.
+The pSD of ``sg13g2_decap_4`` reaches 0.16 µm past its left side and that of ``sg13g2_dfrbp_1`` 0.08 µm past its right side, and pSD.b and EXTB.c ask for 0.31 µm.
+At 0.38 µm the abutment check on ``bias_ref`` failed both rules.
+
+The kit's DRC deck derives a buried N layer under the NWell band, from y = 2.74 µm to y = 4.82 µm and 0.76 µm in from each side, and removes it under a resistor's RES layer.
+A resistor body that ends inside that region leaves slivers that fail NBL.a and NBL.b, so ``bias_ref`` lets its inner ``rsil`` strips cross the region's edge and keeps its outer strips wholly outside it.
 
 6 Drawn template
 ================
@@ -213,8 +224,11 @@ The demonstrator in ``demo/`` is the reference use, and it supplies the settings
    * - ``POST_FLOORPLAN_TCL``
      - ``demo/place_rows.tcl``, each template cell R0 and FIRM on an even slot, between TopMetal1 stripes
      - keeps power via stacks off the cells, before the grid is built
+   * - ``PDN_TCL``
+     - ``demo/pdn.tcl``, the platform's grid with TopMetal1 and TopMetal2 stripes 75.6 µm apart
+     - a gap between stripes holds ``bias_ref``, which is 66.72 µm wide
    * - ``PRE_GLOBAL_ROUTE_TCL``
-     - ``demo/analog_nets.tcl``, dont_touch on the ``INP``, ``INN`` and ``VT`` nets
+     - ``demo/analog_nets.tcl``, dont_touch on the ``INP``, ``INN``, ``VT``, ``VBN`` and ``IOUT`` nets
      - the repair step after global routing stops with RSZ-0074 on a net that ends on two pins of one cell
 
 The block's power grid drops via stacks from Metal1 to TopMetal1 on every rail under each TopMetal1 stripe.
@@ -224,4 +238,6 @@ The rail bands keep those stacks clear of ``VBN`` and of signal metal, and the p
 ``make_tracks`` adds its pattern to an existing grid, so the demonstrator's script destroys the platform's Metal1 and Metal3 grids before it makes its own.
 The ``PerivoltSlot`` rows alternate R0 and MX like the kit's rows, so only every other slot is an R0 slot, and the placement script refuses an odd one.
 The platform's TopMetal1 stripes alternate VDD and VSS every 37.8 µm and are 2.2 µm wide.
-With a 1.0 µm margin on each side of a stripe, a template cell of up to 33.6 µm fits between two stripes.
+With a 1.0 µm margin on each side of a stripe, a template cell of up to 33.6 µm fits between two stripes of that grid.
+The demonstrator's own grid spaces them 75.6 µm apart, which leaves 71.4 µm for template cells.
+``config.mk`` exports the stripe offset, pitch and width once, and both ``demo/pdn.tcl`` and ``demo/place_rows.tcl`` read them.

@@ -10,6 +10,7 @@ module Perivolt
 
     LAYERS = {
       activ:       [1, 0],
+      gatpoly:     [5, 0],
       nwell:       [31, 0],
       psd:         [14, 0],
       cont:        [6, 0],
@@ -91,6 +92,35 @@ module Perivolt
                 "No", "1", "0.0", "1", "None", "2u"].map { |v| utf8(v) }
       lib = library
       layout.add_pcell_variant(lib, lib.layout.pcell_id("rppd"), params)
+    end
+
+    # --- mos ----------------------------------------------------------------
+
+    # Give w as the total width of all fingers, as the schematic does
+    def self.mos(layout, name, width, length, fingers)
+      params = ["8", "Selected", "sg13_lv_#{name}", eng(width), eng(width / fingers), eng(length),
+                "0.15u", "0.13u", fingers.to_s, "1", ""].map { |v| utf8(v) }
+      lib = library
+      layout.add_pcell_variant(lib, lib.layout.pcell_id(name), params)
+    end
+
+    def self.nmos(layout, width, length, fingers)
+      mos(layout, "nmos", width, length, fingers)
+    end
+
+    def self.pmos(layout, width, length, fingers)
+      mos(layout, "pmos", width, length, fingers)
+    end
+
+    # --- rsil ---------------------------------------------------------------
+
+    # Draw one straight body along y, as rppd above
+    def self.rsil(layout, width, length)
+      params = ["8", "Selected", "l", "res_rsil", "24.9", eng(width), eng(length), "0.18u", "1.0m",
+                "sub!", "0.5u", "0.5u", "0.18u", "7.0", "0.0", "4.5e-6", "3100e-6", "0.30e-6",
+                "1", "0.0", "1", "None", "2u"].map { |v| utf8(v) }
+      lib = library
+      layout.add_pcell_variant(lib, lib.layout.pcell_id("rsil"), params)
     end
 
     # --- shapes -------------------------------------------------------------

@@ -60,9 +60,15 @@ module Perivolt
     NMOS_BAND_NEAR   = 0.40
     NMOS_BAND_FAR    = 1.43
 
-    # Keep pSD and EXTBlock this far inside each side, because kit cells'
-    # pSD reaches 0.07 um past their boundary and pSD.b and EXTB.c need 0.31
-    IMPLANT_INSIDE   = 0.38
+    # Start NMOS gates here, because pSD.j keeps an NFET gate 0.30 um from
+    # the tap's pSD. Only source and drain Activ reach NMOS_BAND_NEAR.
+    NMOS_GATE_NEAR   = 0.48
+
+    # Keep pSD and EXTBlock this far inside each side, because the pSD of
+    # sg13g2_decap_4 reaches 0.16 um past its left side and that of
+    # sg13g2_dfrbp_1 0.08 um past its right side, and pSD.b and EXTB.c
+    # need 0.31
+    IMPLANT_INSIDE   = 0.47
 
     # --- helpers ------------------------------------------------------------
 

@@ -53,7 +53,21 @@ select top cell
 
 # --- labels to ports --------------------------------------------------------
 
+# A label that names no schematic pin names an inner net for the benches,
+# so it loses the port that makeall gives it
+set names [dict keys $pins]
 port makeall
+set inner {}
+set index [port first]
+while {$index != -1} {
+    set name [port $index name]
+    if {[lsearch -exact $names $name] < 0} { lappend inner $name }
+    set index [port $index next]
+}
+foreach name [lsort -unique $inner] {
+    port $name remove
+}
+
 set indices {}
 set index [port first]
 while {$index != -1} {
@@ -62,13 +76,12 @@ while {$index != -1} {
 }
 
 # Renumber past the label count first, so no new index meets an old one
-set names [dict keys $pins]
 set offset [expr {[llength $indices] + [llength $names] + 1}]
 set labelled {}
 foreach index $indices {
     set name [port $index name]
     set position [lsearch -exact $names $name]
-    if {$position < 0} { fail "label $name is not a pin of the schematic" }
+    if {$position < 0} { fail "label $name is still a port" }
     lassign [dict get $kinds [dict get $pins $name]] class use
     port $index class $class
     port $index use $use

@@ -10,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from perivolt import spice  # noqa: E402
+
 
 @pytest.fixture
 def root():
@@ -19,3 +21,19 @@ def root():
 @pytest.fixture
 def cases():
     return ROOT / "tests" / "cases"
+
+
+# Start-up file like signoff's, with the kit's model folder for a header's .lib
+@pytest.fixture
+def spice_init(monkeypatch, tmp_path):
+    compiled = sorted((spice.models().parent / "osdi").glob("*.osdi"))
+    assert compiled, "no compiled models in the kit"
+    init = tmp_path / "init"
+    init.mkdir()
+    lines = ["set num_threads=1", f"setcs sourcepath = ( $sourcepath {spice.models()} )"]
+    lines += [f"osdi {path}" for path in compiled]
+    (init / ".spiceinit").write_text("\n".join(lines) + "\n")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    return init

@@ -10,7 +10,9 @@ import pytest
 
 RECOG_DIODE = (99, 31)
 ACTIV       = (1, 0)
+GATE_POLY   = (5, 0)
 CONT        = (6, 0)
+NWELL       = (31, 0)
 POLY_RES    = (128, 0)
 METAL1_TEXT = (8, 25)
 METAL2_TEXT = (10, 25)
@@ -101,6 +103,56 @@ def test_termination_pins_sit_on_template_tracks(root):
     assert labels(layout, top, METAL1_TEXT) == [("VDD", 3.78), ("VSS", 0.0), ("VSS", 7.56)]
 
 
+# --- bias_ref ---------------------------------------------------------------
+
+def strips(path, cell):
+    lines = path.read_text().replace("\n+", " ").splitlines()
+    inside, found = False, []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words[0][0] in "Xx" and "rsil" in words:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            found.append((values["w"], values["l"]))
+    return sorted(found)
+
+
+# LVS does not compare resistor bodies, so hold the drawn strips to the schematic here
+def test_reference_strips_match_the_schematic(root):
+    extracted = root / "build" / "extracted" / "bias_ref.spice"
+    assert extracted.is_file(), f"{extracted} is missing; run make extract"
+    drawn = strips(extracted, "bias_ref")
+    assert drawn, "no rsil in the extracted netlist"
+    assert drawn == strips(root / "cells" / "bias_ref" / "bias_ref.spice", "bias_ref")
+
+
+def test_reference_gates_and_activ_keep_the_nmos_bands(root):
+    layout, top = flat(root, "bias_ref")
+    width = top.bbox().right
+    outside = db.Region(db.Box(0, 0, width, round(HEIGHT / layout.dbu))) - region(layout, top, NWELL)
+    taps = db.Region()
+    for rail in (0.0, HEIGHT):
+        taps.insert(db.Box(0, round((rail - 0.15) / layout.dbu), width, round((rail + 0.15) / layout.dbu)))
+    activ = (region(layout, top, ACTIV) & outside) - taps
+    gates = region(layout, top, GATE_POLY) & activ
+    spans = sorted({(round(box.bottom * layout.dbu, 3), round(box.top * layout.dbu, 3))
+                    for box in (polygon.bbox() for polygon in gates.each())})
+    assert spans == [(0.48, 1.43), (6.13, 7.08)]
+    assert round(activ.bbox().bottom * layout.dbu, 3) == 0.40
+    assert round(activ.bbox().top * layout.dbu, 3) == 7.16
+
+
+def test_reference_pins_sit_on_template_tracks(root):
+    layout, top = flat(root, "bias_ref")
+    assert [name for name in labels(layout, top, METAL2_TEXT) if name[0] == "IOUT"] == [("IOUT", 0.84)]
+    assert labels(layout, top, METAL3_TEXT) == [("VBN", 2.94)]
+
+
 def test_generator_limits(root):
     environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
     result = subprocess.run(["klayout", "-zz", "-r", str(root / "tests" / "cases" / "generator_edges.rb")],
@@ -112,8 +164,8 @@ def test_generator_limits(root):
                      "track 8: refused (ArgumentError)", "sites 25: 12.0",
                      "track 3: 2.52 mirror 5.04", "track 7: 0.84 mirror 6.72",
                      "clear 1.0 to 1.2: true", "clear 0.4 to 0.6: false",
-                     "implant 0.38 to 11.62: true", "implant 0.375 to 11.62: false",
-                     "implant 0.38 to 11.625: false",
+                     "implant 0.47 to 11.53: true", "implant 0.465 to 11.53: false",
+                     "implant 0.47 to 11.535: false",
                      "nmos bands: [[0.4, 1.43], [6.13, 7.16]]",
                      "grid 17: 7.14", "grid 18: refused (ArgumentError)"]:
         assert expected in lines

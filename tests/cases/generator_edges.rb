@@ -27,9 +27,9 @@ puts "track 3: #{template.track_y(3)} mirror #{template.mirror_y(template.track_
 puts "track 7: #{template.track_y(7)} mirror #{template.mirror_y(template.track_y(7))}"
 puts "clear 1.0 to 1.2: #{template.rail_band_clear?(1.0, 1.2)}"
 puts "clear 0.4 to 0.6: #{template.rail_band_clear?(0.4, 0.6)}"
-puts "implant 0.38 to 11.62: #{template.implant_clear?(0.38, 11.62, 12.0)}"
-puts "implant 0.375 to 11.62: #{template.implant_clear?(0.375, 11.62, 12.0)}"
-puts "implant 0.38 to 11.625: #{template.implant_clear?(0.38, 11.625, 12.0)}"
+puts "implant 0.47 to 11.53: #{template.implant_clear?(0.47, 11.53, 12.0)}"
+puts "implant 0.465 to 11.53: #{template.implant_clear?(0.465, 11.53, 12.0)}"
+puts "implant 0.47 to 11.535: #{template.implant_clear?(0.47, 11.535, 12.0)}"
 puts "nmos bands: #{template.nmos_bands.inspect}"
 puts "grid 17: #{template.grid_y(17)}"
 expect_raise("grid 18") { template.grid_y(18) }

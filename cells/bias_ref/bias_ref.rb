@@ -1,0 +1,643 @@
+# encoding: utf-8
+# ---------------------------------------------------------------------------
+# bias_ref.rb: beta-multiplier current reference on the row template
+# ---------------------------------------------------------------------------
+
+require_relative "../../layout/kit"
+require_relative "../../layout/template"
+
+module Perivolt
+  module BiasRef
+
+    K = Perivolt::Kit
+    T = Perivolt::Template
+
+    SITES = 139
+
+    # Keep NMOS Activ 0.34 um inside each side, pSD.d clear of a neighbour's
+    # pSD that reaches 0.16 um past its side
+    ACTIV_INSIDE = 0.34
+
+    # --- devices (um) -------------------------------------------------------
+
+    NMOS_FINGER   = T.snap(T::NMOS_BAND_FAR - T::NMOS_GATE_NEAR)
+    PMOS_FINGER   = 1.00
+    MIRROR_LENGTH = 2.0    # M1, M2, M5 and their dummies
+    PAIR_LENGTH   = 1.5    # MP1, MP2
+    START_LENGTH  = 1.0    # MS2, MS3
+    PULL_LENGTH   = 4.0    # MS1
+    PULL_WIDTH    = 0.30
+    M2_FINGERS    = 32
+    M2_LOWER      = 6      # beside M1, the rest fill the upper band
+
+    # Two fingers a unit, common centroid for M1 and M5
+    MIRROR_UNITS = %w[M1 M5 M5 M1 M1 M5 M5 M1].freeze
+    PAIR_UNITS   = %w[MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2].freeze
+
+    # --- PCell geometry (um) ------------------------------------------------
+
+    COLUMN       = 0.30   # source or drain Activ
+    GATE_GAP     = 0.04   # column edge to gate
+    COLUMN_METAL = 0.16
+    CONTACT      = 0.16
+    CONTACT_CAP  = 0.05   # M1.c1
+    TAB_ENCLOSE  = 0.07   # Cnt.d
+    POLY_SPACE   = 0.18   # Gat.b
+    POLY_ACTIV   = 0.07   # Gat.d
+    ACTIV_GAP    = 0.21   # Act.b
+
+    # --- rows (um) ----------------------------------------------------------
+
+    ARRAY_LEFT = 3.96     # lower band, MS2 then ends 1.56 inside the right side
+    UPPER_LEFT = 3.47     # upper band, its dummy 0.58 inside the left side
+    PAIR_LEFT  = 23.28    # MP1 and MP2, MS1 then ends IMPLANT_INSIDE inside the right side
+    PAIR_Y     = 2.30
+    PULL_Y     = 3.00     # above the X and PG wiring
+
+    # Gate straps run in poly so that Metal1 can cross them
+    NMOS_STRAP = [1.58, 1.71].freeze
+    NMOS_TAB   = [1.50, 1.80].freeze
+    NMOS_CUT   = [1.57, 1.73].freeze
+    PMOS_STRAP = [1.99, 2.12].freeze
+    PMOS_TAB   = [1.89, 2.19].freeze
+    PMOS_CUT   = [1.96, 2.12].freeze
+    PULL_CUT   = [2.66, 2.82].freeze
+    X_TRACK    = [2.30, 2.46].freeze
+    TAB_APART  = 0.16     # NMOS and PMOS tabs 0.09 apart in y
+    TAB_GROUP  = 0.60     # PG cuts closer than this share one tab (Gat.b)
+
+    # --- rsil strips (um) ---------------------------------------------------
+
+    STRIP_WIDTH  = 0.50
+    STRIP_START  = 1.00   # EXTBlock 0.53 past the body end, IMPLANT_INSIDE inside
+    HEAD_NEAR    = 0.07   # PCell head Metal1 past the body end
+    HEAD_FAR     = 0.33
+    HEAD_INSET   = 0.02
+    EXTB_PAST    = 0.53
+    PSD_PAST     = 0.18   # pSD.c, PCell pSD past the PMOS Activ ends
+    EXTB_PSD     = 0.31   # EXTB.c
+
+    # Cut the inner strips into the kit deck's nBuLay band (NWell less
+    # 1.495 um, grown 0.495 um: y = 2.74 to 4.82, 0.76 um in from the
+    # sides) from its edge and stop them 1.05 um short of its ends, because
+    # RES removes nBuLay and a strip inside the band leaves NBL.a and NBL.b
+    # slivers. The outer strips lie wholly outside the band.
+    TOOTH_START  = 1.81
+
+    # XR1 to XR4 of the schematic, in chain order
+    STRIPS = [
+      # bottom  start        length
+      [5.04,    STRIP_START, 64.70],
+      [4.36,    TOOTH_START, 63.10],
+      [2.70,    TOOTH_START, 20.45],
+      [2.02,    STRIP_START, 21.26],
+    ].freeze
+    TURN_WIDTH   = 0.24
+
+    # --- wiring (um) --------------------------------------------------------
+
+    VIA          = 0.19
+    VIA_SIDE     = 0.01   # V1.c
+    VIA_CAP      = 0.05
+    WIRE         = 0.20
+    IOUT_TRACK   = 7
+    S_LOWER_Y    = 1.25
+    S_UPPER_Y    = 6.31
+    PG_UPPER_Y   = 6.72
+    VBN_START_Y  = 0.90
+    VBN_UPPER_Y  = 5.745
+    S_JOG_Y      = 5.75
+    STUB_Y       = 1.80   # Via1 over an NMOS tab, clear of the S and IOUT buses
+    M2_GATE      = 2      # lower M2 gate that holds its VBN strap
+    PAD_LENGTH   = 0.50   # Metal2 area (M2.d) on a lone Via1 and Via2
+    PAD_WIDE     = 0.44   # Metal1 area (M1.d) on a lone contact and Via1
+    HOLD_WIDE    = 0.24   # the same over an NMOS tab
+    METAL2_SPACE = 0.21   # M2.b
+    PG_PAST      = 0.34   # PG via beyond the MS2 Activ
+    PIN_LENGTH   = 1.92
+
+    # --- drawing ------------------------------------------------------------
+
+    class Drawing
+
+      attr_reader :layout, :cell, :crossings
+
+      def initialize(layout, cell)
+        @layout = layout
+        @cell = cell
+        @crossings = []
+      end
+
+      def box(key, x1, y1, x2, y2)
+        K.box(@cell, K.layer(@layout, key), K.snap(x1), K.snap(y1), K.snap(x2), K.snap(y2))
+      end
+
+      def place(device, x, y, mirror = false)
+        trans = mirror ? RBA::DTrans.new(RBA::DTrans::M0, x, y) : RBA::DTrans.new(x, y)
+        @cell.insert(RBA::DCellInstArray.new(device, trans))
+      end
+
+      # Draw Via1 with its Metal1 and Metal2 caps along the wire's run
+      def via1(x, y, vertical: true)
+        half = VIA / 2.0
+        K.square(@cell, K.layer(@layout, :via1), K.snap(x), K.snap(y), VIA)
+        along = half + VIA_CAP
+        if vertical
+          box(:metal1, x - half - VIA_SIDE, y - along, x + half + VIA_SIDE, y + along)
+          box(:metal2, x - WIRE / 2.0, y - along, x + WIRE / 2.0, y + along)
+        else
+          box(:metal1, x - along, y - half - VIA_SIDE, x + along, y + half + VIA_SIDE)
+          box(:metal2, x - along, y - WIRE / 2.0, x + along, y + WIRE / 2.0)
+        end
+      end
+
+      def via2(x, y)
+        K.square(@cell, K.layer(@layout, :via2), K.snap(x), K.snap(y), VIA)
+        along = VIA / 2.0 + VIA_CAP
+        box(:metal2, x - WIRE / 2.0, y - along, x + WIRE / 2.0, y + along)
+      end
+
+      def contact(x, y1, y2, across: true)
+        half = CONTACT / 2.0
+        box(:cont, x - half, y1, x + half, y2)
+        if across
+          box(:metal1, x - half - CONTACT_CAP, y1, x + half + CONTACT_CAP, y2)
+        else
+          box(:metal1, x - half, y1 - CONTACT_CAP, x + half, y2 + CONTACT_CAP)
+        end
+      end
+
+      def column_metal(x, y1, y2)
+        box(:metal1, x - COLUMN_METAL / 2.0, y1, x + COLUMN_METAL / 2.0, y2)
+      end
+
+      def vertical_wire(x, y1, y2)
+        box(:metal2, x - WIRE / 2.0, y1, x + WIRE / 2.0, y2)
+      end
+
+      def horizontal_wire(x1, x2, y)
+        box(:metal2, x1, y - WIRE / 2.0, x2, y + WIRE / 2.0)
+      end
+
+      # Record a Metal2 wire across the VDD rail for the datasheet
+      def crossing(x, net)
+        @crossings << [K.snap(x), net]
+      end
+
+      def text(key, name, x, y)
+        K.label(@cell, K.layer(@layout, key), name, K.snap(x), K.snap(y))
+      end
+
+    end
+
+    # --- rows of fingers ----------------------------------------------------
+
+    def self.pitch(length)
+      K.snap(length + COLUMN + 2 * GATE_GAP)
+    end
+
+    def self.columns(left, length, fingers)
+      (0..fingers).map { |i| K.snap(left + i * pitch(length) + COLUMN / 2.0) }
+    end
+
+    def self.gates(left, length, fingers)
+      (0...fingers).map do |i|
+        start = K.snap(left + COLUMN + GATE_GAP + i * pitch(length))
+        [start, K.snap(start + length)]
+      end
+    end
+
+    def self.span(length, fingers)
+      K.snap(fingers * pitch(length) + COLUMN)
+    end
+
+    def self.centre(gate)
+      K.snap((gate[0] + gate[1]) / 2.0)
+    end
+
+    # Tie a dummy gate to its outer column through a poly tab past the Activ
+    def self.tie_gate(d, x, outer, tab, cut, activ_edge)
+      d.box(:gatpoly, x - COLUMN / 2.0, tab[0], x + COLUMN / 2.0, tab[1])
+      d.contact(x, *cut)
+      half = COLUMN_METAL / 2.0
+      d.box(:metal1, [x, outer].min - half, cut[0], [x, outer].max + half, cut[1])
+      d.column_metal(outer, *[activ_edge, cut[0], cut[1]].minmax)
+    end
+
+    # Carry a VSS column's Activ out to the band edge beside the gate
+    # endcaps, Gat.d clear of them, so that only source and drain Activ
+    # meet the band edge
+    def self.activ_tab(d, x, y1, y2, open_left: false, open_right: false)
+      beside = COLUMN / 2.0 + GATE_GAP - POLY_ACTIV
+      left  = open_left  ? x - COLUMN / 2.0 : x - beside
+      right = open_right ? x + COLUMN / 2.0 : x + beside
+      d.box(:activ, left, y1, right, y2)
+    end
+
+    # --- lower band: dummies, M1 and M5, M2, MS3, MS2 -----------------------
+
+    def self.draw_lower_band(d)
+      layout = d.layout
+      fingers = 2 * MIRROR_UNITS.size + 2
+      array = columns(ARRAY_LEFT, MIRROR_LENGTH, fingers)
+      array_gates = gates(ARRAY_LEFT, MIRROR_LENGTH, fingers)
+      band = T::NMOS_GATE_NEAR
+      top = T::NMOS_BAND_FAR
+      reach = VIA / 2.0 + VIA_CAP
+      tabs = []
+
+      # dummies at both ends, every terminal on VSS
+      dummy = K.nmos(layout, NMOS_FINGER, MIRROR_LENGTH, 1)
+      unit  = K.nmos(layout, 2 * NMOS_FINGER, MIRROR_LENGTH, 2)
+      step  = pitch(MIRROR_LENGTH)
+      d.place(dummy, ARRAY_LEFT, band)
+      MIRROR_UNITS.each_index { |u| d.place(unit, ARRAY_LEFT + (1 + 2 * u) * step, band) }
+      d.place(dummy, ARRAY_LEFT + (fingers - 1) * step, band)
+
+      drains = Hash.new { |hash, key| hash[key] = [] }
+      MIRROR_UNITS.each_with_index { |name, u| drains[name] << array[2 + 2 * u] }
+      sources = array.each_index.reject { |i| i.between?(2, fingers - 2) && i.even? }.map { |i| array[i] }
+      [[array_gates.first, array.first], [array_gates.last, array.last]].each do |gate, outer|
+        tie_gate(d, centre(gate), outer, NMOS_TAB, NMOS_CUT, top)
+        tabs << centre(gate)
+      end
+
+      # dummy columns out to the band edge
+      activ_tab(d, array[0], T::NMOS_BAND_NEAR, band, open_left: true)
+      activ_tab(d, array[1], T::NMOS_BAND_NEAR, band)
+      activ_tab(d, array[-2], T::NMOS_BAND_NEAR, band)
+      activ_tab(d, array[-1], T::NMOS_BAND_NEAR, band, open_right: true)
+
+      # M2 share beside M1, its end columns PG
+      m2_left = K.snap(ARRAY_LEFT + span(MIRROR_LENGTH, fingers) + ACTIV_GAP)
+      d.place(K.nmos(layout, M2_LOWER * NMOS_FINGER, MIRROR_LENGTH, M2_LOWER), m2_left, band)
+      m2 = columns(m2_left, MIRROR_LENGTH, M2_LOWER)
+      m2_gates = gates(m2_left, MIRROR_LENGTH, M2_LOWER)
+      pg = m2.each_index.select(&:even?).map { |i| m2[i] }
+      s  = m2.each_index.select(&:odd?).map { |i| m2[i] }
+
+      # MS3 shares the last PG column, MS2 follows across an Activ gap
+      ms3_left = K.snap(m2.last - COLUMN / 2.0)
+      d.place(K.nmos(layout, NMOS_FINGER, START_LENGTH, 1), ms3_left, band)
+      ms3 = columns(ms3_left, START_LENGTH, 1)
+      ms3_gate = gates(ms3_left, START_LENGTH, 1).first
+      ms2_left = K.snap(ms3.last + COLUMN / 2.0 + ACTIV_GAP)
+      d.place(K.nmos(layout, NMOS_FINGER, START_LENGTH, 1), ms2_left, band)
+      ms2 = columns(ms2_left, START_LENGTH, 1)
+      ms2_gate = gates(ms2_left, START_LENGTH, 1).first
+      right = K.snap(ms2.last + COLUMN / 2.0)
+
+      # VSS columns to the rail
+      (sources + [ms2.last]).each { |x| d.column_metal(x, T::RAIL_WIDTH / 2.0, band) }
+
+      # VBN straps over M1 and M5 and over M2, held by the M1 drains
+      d.box(:gatpoly, array_gates[1][0], NMOS_STRAP[0], array_gates[-2][1], NMOS_STRAP[1])
+      d.box(:gatpoly, m2_gates.first[0], NMOS_STRAP[0], m2_gates.last[1], NMOS_STRAP[1])
+      drains["M1"].each do |x|
+        d.box(:gatpoly, x - COLUMN / 2.0 - GATE_GAP, NMOS_TAB[0], x + COLUMN / 2.0 + GATE_GAP, NMOS_TAB[1])
+        d.column_metal(x, top, NMOS_CUT[1])
+        d.contact(x, *NMOS_CUT)
+        tabs << x
+      end
+
+      # IOUT bus and pin on a P signal track
+      iout_y = T.track_y(IOUT_TRACK)
+      drains["M5"].each { |x| d.via1(x, iout_y, vertical: false) }
+      iout = [K.snap(drains["M5"].min - reach), K.snap(drains["M5"].max + reach)]
+      d.horizontal_wire(iout[0], iout[1], iout_y)
+      pin = [iout[0], K.snap(iout[0] + PIN_LENGTH)]
+      d.box(:metal2_pin, pin[0], iout_y - WIRE / 2.0, pin[1], iout_y + WIRE / 2.0)
+      d.text(:metal2_text, "IOUT", (pin[0] + pin[1]) / 2.0, iout_y)
+
+      # VBN from the first M1 drain to the rail and across the VDD rail
+      vbn_x = drains["M1"].first
+      hold(d, vbn_x)
+      d.via2(vbn_x, T::VBN_Y)
+      d.vertical_wire(vbn_x, STUB_Y, VBN_UPPER_Y)
+      d.crossing(vbn_x, "VBN")
+
+      # the M2 strap from the rail through a tab in one of its gates
+      x = centre(m2_gates[M2_GATE])
+      d.box(:gatpoly, x - COLUMN / 2.0, NMOS_TAB[0], x + COLUMN / 2.0, NMOS_TAB[1])
+      d.contact(x, *NMOS_CUT, across: false)
+      hold(d, x)
+      d.via2(x, T::VBN_Y)
+      d.vertical_wire(x, STUB_Y, T::VBN_Y)
+      d.box(:metal2, x - WIRE / 2.0, T::VBN_Y - PAD_LENGTH / 2.0,
+            x + WIRE / 2.0, T::VBN_Y + PAD_LENGTH / 2.0)
+      tabs << x
+      stubs = [x]
+
+      # S bus over the lower M2 share and up across the VDD rail
+      s.each { |x| d.via1(x, S_LOWER_Y, vertical: false) }
+      d.horizontal_wire(s.min - reach, s.max + reach, S_LOWER_Y)
+      d.vertical_wire(s.max, S_LOWER_Y, S_UPPER_Y)
+      d.crossing(s.max, "S")
+      d.text(:metal2_text, "S", s.max, T::VDD_RAIL_Y)
+      stubs << s.max
+
+      # MS3: gate X; source VBN through a tab clear of its gate, a poly link
+      # to the MS2 gate, and Metal2 to the VBN rail
+      ms3_tab = centre(ms3_gate)
+      d.box(:gatpoly, ms3_tab - COLUMN / 2.0, NMOS_TAB[0], ms3_tab + COLUMN / 2.0, NMOS_TAB[1])
+      d.contact(ms3_tab, *NMOS_CUT, across: false)
+      vbn = ms3.last
+      tab_left = K.snap(ms3_gate[1] + POLY_SPACE)
+      d.box(:gatpoly, tab_left, NMOS_TAB[0], tab_left + COLUMN, NMOS_TAB[1])
+      d.box(:gatpoly, tab_left + COLUMN, NMOS_STRAP[0], ms2_gate[1], NMOS_STRAP[1])
+      cut = K.snap(tab_left + TAB_ENCLOSE + CONTACT / 2.0)
+      d.column_metal(vbn, top, NMOS_CUT[1] + CONTACT_CAP)
+      d.contact(cut, *NMOS_CUT, across: false)
+      d.via1(vbn, VBN_START_Y)
+      d.via2(vbn, T::VBN_Y)
+      d.vertical_wire(vbn, VBN_START_Y, T::VBN_Y)
+      tabs += [ms3_tab, cut]
+      stubs << vbn
+
+      {
+        pg_risers: pg, ms3_gate_x: ms3_tab, ms2_drain: ms2.first, ms2_source: ms2.last,
+        right: right, vbn_x: vbn_x, tabs: tabs, stubs: stubs,
+      }
+    end
+
+    # Carry an NMOS tab's contact up to a Via1 above it, wide enough for M1.d
+    def self.hold(d, x)
+      half = HOLD_WIDE / 2.0
+      d.box(:metal1, x - half, NMOS_CUT[0] - CONTACT_CAP, x + half, STUB_Y + VIA / 2.0 + VIA_CAP)
+      d.via1(x, STUB_Y)
+    end
+
+    # --- NWell, lower half: MP1 and MP2, MS1, PG strap ----------------------
+
+    def self.draw_pair(d, lower)
+      layout = d.layout
+      fingers = 2 * PAIR_UNITS.size
+      cols = columns(PAIR_LEFT, PAIR_LENGTH, fingers)
+      pair_gates = gates(PAIR_LEFT, PAIR_LENGTH, fingers)
+      top = K.snap(PAIR_Y + PMOS_FINGER)
+      unit = K.pmos(layout, 2 * PMOS_FINGER, PAIR_LENGTH, 2)
+      step = pitch(PAIR_LENGTH)
+      PAIR_UNITS.each_index { |u| d.place(unit, PAIR_LEFT + 2 * u * step, PAIR_Y) }
+
+      drains = Hash.new { |hash, key| hash[key] = [] }
+      PAIR_UNITS.each_with_index { |name, u| drains[name] << cols[1 + 2 * u] }
+      rail_bottom = T::VDD_RAIL_Y - T::RAIL_WIDTH / 2.0
+      cols.each_index.select(&:even?).each { |i| d.column_metal(cols[i], top, rail_bottom) }
+
+      # MP1 drains straight onto the VBN rail
+      drains["MP1"].each do |x|
+        d.via1(x, T::VBN_Y)
+        d.via2(x, T::VBN_Y)
+        d.box(:metal2, x - reach_pad, T::VBN_Y - PAD_LENGTH / 2.0,
+              x + reach_pad, T::VBN_Y + PAD_LENGTH / 2.0)
+      end
+      lower[:stubs].each do |x|
+        near = drains["MP1"].map { |pad| (pad - x).abs }.min
+        next if near >= reach_pad + WIRE / 2.0 + METAL2_SPACE
+        raise "Metal2 wire at #{x} um runs #{near} um from an MP1 drain pad"
+      end
+
+      # MS1 beside the pair, raised above the X and PG wiring
+      pull_left = K.snap(cols.last + COLUMN / 2.0 + ACTIV_GAP)
+      d.place(K.pmos(layout, PULL_WIDTH, PULL_LENGTH, 1), pull_left, PULL_Y)
+      pull = columns(pull_left, PULL_LENGTH, 1)
+      pull_gate = gates(pull_left, PULL_LENGTH, 1).first
+      pull_top = K.snap(PULL_Y + PULL_WIDTH)
+      d.column_metal(pull.last, pull_top, rail_bottom)
+      implant_right = T.snap(pull.last + COLUMN / 2.0 + PSD_PAST)
+      unless T.implant_clear?(T.snap(PAIR_LEFT - PSD_PAST), implant_right, T.width_for_sites(SITES))
+        raise "pSD of MP1, MP2 or MS1 closer than #{T::IMPLANT_INSIDE} um to a cell side"
+      end
+
+      # PG strap under the pair, out to the PG via beyond MS1's gate
+      pg_x = K.snap(lower[:right] + PG_PAST)
+      d.box(:gatpoly, pair_gates.first[0], PMOS_STRAP[0], pg_x + COLUMN / 2.0, PMOS_STRAP[1])
+
+      # PG cuts: MP2 drains from above, M2 and MS3 drains from below
+      cuts = drains["MP2"].map { |x| [x, :above] } + lower[:pg_risers].map { |x| [x, :below] }
+      cuts = (cuts << [pg_x, :via]).sort_by(&:first)
+      groups = []
+      cuts.each do |x, kind|
+        if groups.any? && x - groups.last.last.first < TAB_GROUP
+          groups.last << [x, kind]
+        else
+          groups << [[x, kind]]
+        end
+      end
+      groups.each do |group|
+        anchor = group.find { |_, kind| kind == :above } || group.first
+        x = anchor.first
+        left, right = K.snap(x - COLUMN / 2.0), K.snap(x + COLUMN / 2.0)
+        pair_gates.each do |g0, g1|
+          right = g0 if g0 > right && g0 - right < POLY_SPACE
+          left  = g1 if g1 < left && left - g1 < POLY_SPACE
+        end
+        lower[:tabs].each do |t|
+          apart = [left - (t + COLUMN / 2.0), (t - COLUMN / 2.0) - right].max
+          raise "PG tab at #{x} um is #{apart} um from an NMOS tab" if apart < TAB_APART
+        end
+        d.box(:gatpoly, left, PMOS_TAB[0], right, PMOS_TAB[1])
+        d.contact(x, *PMOS_CUT)
+        xs = group.map(&:first)
+        half = CONTACT / 2.0 + CONTACT_CAP
+        d.box(:metal1, xs.min - half, PMOS_CUT[0], xs.max + half, PMOS_CUT[1])
+        group.each do |gx, kind|
+          case kind
+          when :above then d.column_metal(gx, PMOS_CUT[1], PAIR_Y)
+          when :below then d.column_metal(gx, T::NMOS_BAND_FAR, PMOS_CUT[0])
+          when :via
+            y = K.snap((PMOS_CUT[0] + PMOS_CUT[1]) / 2.0)
+            d.via1(gx, y, vertical: false)
+            pad = VIA / 2.0 + VIA_SIDE
+            d.box(:metal1, gx - PAD_WIDE / 2.0, y - pad, gx + PAD_WIDE / 2.0, y + pad)
+            d.vertical_wire(gx, y, PG_UPPER_Y)
+            d.crossing(gx, "PG")
+            d.text(:metal2_text, "PG", gx, T::VDD_RAIL_Y)
+          end
+        end
+      end
+
+      # X: MS1 drain, MS2 drain and MS3 gate on one Metal1 track
+      band_top = T::NMOS_BAND_FAR
+      d.column_metal(pull.first, X_TRACK[0], PULL_Y)
+      half = COLUMN_METAL / 2.0
+      d.box(:metal1, pull.first - half, X_TRACK[0], lower[:ms2_drain] + half, X_TRACK[1])
+      d.column_metal(lower[:ms2_drain], band_top, X_TRACK[1])
+      d.column_metal(lower[:ms3_gate_x], NMOS_CUT[0] - CONTACT_CAP, X_TRACK[1])
+      d.text(:metal1_text, "X", lower[:ms2_drain], (X_TRACK[0] + X_TRACK[1]) / 2.0)
+
+      # MS1 gate to VSS through the MS2 source column
+      vss = lower[:ms2_source]
+      unless vss - COLUMN / 2.0 >= pull_gate[0] && vss + COLUMN / 2.0 <= pull_gate[1]
+        raise "MS2 source at #{vss} um is not under the MS1 gate"
+      end
+      d.box(:gatpoly, vss - COLUMN / 2.0, PULL_CUT[0] - TAB_ENCLOSE,
+            vss + COLUMN / 2.0, PULL_CUT[1] + TAB_ENCLOSE)
+      d.contact(vss, *PULL_CUT, across: false)
+      d.column_metal(vss, band_top, PULL_CUT[1])
+    end
+
+    def self.reach_pad
+      VIA / 2.0 + VIA_CAP
+    end
+
+    # --- upper band: a dummy and the rest of M2 -----------------------------
+
+    def self.draw_upper_band(d)
+      fingers = M2_FINGERS - M2_LOWER
+      band = K.snap(T::CELL_HEIGHT - T::NMOS_GATE_NEAR)
+      device = K.nmos(d.layout, fingers * NMOS_FINGER, MIRROR_LENGTH, fingers)
+      d.place(device, UPPER_LEFT, band, true)
+      cols = columns(UPPER_LEFT, MIRROR_LENGTH, fingers)
+      upper_gates = gates(UPPER_LEFT, MIRROR_LENGTH, fingers)
+      pg = cols.each_index.select(&:even?).map { |i| cols[i] }
+      s  = cols.each_index.select(&:odd?).map { |i| cols[i] }
+
+      # S bus nearer the rail and PG bus past both ends of it
+      s.each { |x| d.via1(x, S_UPPER_Y, vertical: false) }
+      pg.each { |x| d.via1(x, PG_UPPER_Y, vertical: false) }
+      d.horizontal_wire(s.min - reach_pad, s.max + reach_pad, S_UPPER_Y)
+      d.horizontal_wire(pg.min - reach_pad, pg.max + reach_pad, PG_UPPER_Y)
+
+      # VBN strap
+      strap = [T.mirror_y(NMOS_STRAP[1]), T.mirror_y(NMOS_STRAP[0])]
+      d.box(:gatpoly, upper_gates.first[0], strap[0], upper_gates.last[1], strap[1])
+
+      # dummy left of M2, every terminal on VSS, its columns out to the band edge
+      dummy_left = K.snap(UPPER_LEFT - ACTIV_GAP - span(MIRROR_LENGTH, 1))
+      d.place(K.nmos(d.layout, NMOS_FINGER, MIRROR_LENGTH, 1), dummy_left, band, true)
+      ends = columns(dummy_left, MIRROR_LENGTH, 1)
+      tab = [T.mirror_y(NMOS_TAB[1]), T.mirror_y(NMOS_TAB[0])]
+      cut = [T.mirror_y(NMOS_CUT[1]), T.mirror_y(NMOS_CUT[0])]
+      activ = K.snap(T::CELL_HEIGHT - T::NMOS_BAND_FAR)
+      tie_gate(d, centre(gates(dummy_left, MIRROR_LENGTH, 1).first), ends.first, tab, cut, activ)
+      ends.each { |x| d.column_metal(x, band, T::CELL_HEIGHT - T::RAIL_WIDTH / 2.0) }
+      edge = K.snap(T::CELL_HEIGHT - T::NMOS_BAND_NEAR)
+      activ_tab(d, ends.first, band, edge, open_left: true)
+      activ_tab(d, ends.last, band, edge, open_right: true)
+
+      { s: s, left: dummy_left, right: K.snap(UPPER_LEFT + span(MIRROR_LENGTH, fingers)) }
+    end
+
+    # Hold the upper strap through one tab in the gate under the VBN wire
+    def self.hold_upper_strap(d, x)
+      tab = [T.mirror_y(NMOS_TAB[1]), T.mirror_y(NMOS_TAB[0])]
+      cut = [T.mirror_y(NMOS_CUT[1]), T.mirror_y(NMOS_CUT[0])]
+      fingers = M2_FINGERS - M2_LOWER
+      upper_gates = gates(UPPER_LEFT, MIRROR_LENGTH, fingers)
+      inside = upper_gates.any? { |g0, g1| x - POLY_SPACE >= g0 && x + POLY_SPACE <= g1 }
+      raise "VBN wire at #{x} um is not over the middle of an upper gate" unless inside
+      d.box(:gatpoly, x - COLUMN / 2.0, tab[0], x + COLUMN / 2.0, tab[1])
+      d.box(:cont, x - CONTACT / 2.0, cut[0], x + CONTACT / 2.0, cut[1])
+      pad = (VIA + 2 * VIA_SIDE) / 2.0
+      d.box(:metal1, x - pad, VBN_UPPER_Y - VIA / 2.0 - VIA_CAP, x + pad, cut[1] + CONTACT_CAP)
+      d.via1(x, VBN_UPPER_Y)
+    end
+
+    # --- rsil strips --------------------------------------------------------
+
+    # Draw a strip along x; the PCell's far head lands at its left end
+    def self.strip(d, bottom, start, length)
+      device = K.rsil(d.layout, STRIP_WIDTH, length)
+      turn = RBA::DTrans.new(RBA::DTrans::R90, K.snap(start + length), bottom)
+      d.cell.insert(RBA::DCellInstArray.new(device, turn))
+    end
+
+    def self.heads(bottom, start, length)
+      y = K.snap(bottom + STRIP_WIDTH / 2.0)
+      middle = (HEAD_NEAR + HEAD_FAR) / 2.0
+      { left: [K.snap(start - middle), y], right: [K.snap(start + length + middle), y] }
+    end
+
+    def self.head_box(x, bottom)
+      half = (HEAD_FAR - HEAD_NEAR) / 2.0
+      [K.snap(x - half), K.snap(bottom + HEAD_INSET), K.snap(x + half), K.snap(bottom + STRIP_WIDTH - HEAD_INSET)]
+    end
+
+    # Chain S, upper strips, lower strips, VSS: the upper pair turns at the
+    # right end, R2 crosses the VDD rail at the left end, the lower pair
+    # turns at its right end and ends on a VSS riser
+    def self.draw_strips(d, width, s_left)
+      STRIPS.each do |bottom, start, length|
+        unless T.implant_clear?(T.snap(start - EXTB_PAST), T.snap(start + length + EXTB_PAST), width)
+          raise "strip EXTBlock at y = #{bottom} um closer than #{T::IMPLANT_INSIDE} um to a cell side"
+        end
+        strip(d, bottom, start, length)
+      end
+      ends = STRIPS.map { |bottom, start, length| [heads(bottom, start, length), bottom] }
+      (first, first_y), (second, second_y), (third, third_y), (fourth, fourth_y) = ends
+
+      # R1 turn, from the inner head up and over the outer strip's end
+      outer = head_box(first[:right][0], first_y)
+      inner = head_box(second[:right][0], second_y)
+      bridge = K.snap(outer[1] + TURN_WIDTH)
+      d.box(:metal1, inner[0], inner[1], inner[2], bridge)
+      d.box(:metal1, inner[0], outer[1], outer[2], bridge)
+
+      # R3 turn
+      raise "lower strips end apart" unless third[:right][0] == fourth[:right][0]
+      low, high = head_box(fourth[:right][0], fourth_y), head_box(third[:right][0], third_y)
+      d.box(:metal1, low[0], low[1], low[2], high[3])
+
+      # S onto the first strip from the upper S bus
+      x, y = first[:left]
+      d.via1(x, y)
+      d.vertical_wire(x, y, S_JOG_Y)
+      d.horizontal_wire(x - WIRE / 2.0, s_left + WIRE / 2.0, S_JOG_Y)
+      d.vertical_wire(s_left, S_JOG_Y, S_UPPER_Y)
+
+      # R2 across the VDD rail
+      raise "R2 heads apart" unless second[:left][0] == third[:left][0]
+      x = second[:left][0]
+      d.via1(x, second[:left][1])
+      d.via1(x, third[:left][1])
+      d.vertical_wire(x, third[:left][1], second[:left][1])
+      d.crossing(x, "R2")
+
+      # VSS riser from the last head
+      riser = head_box(fourth[:left][0], fourth_y)
+      d.box(:metal1, riser[0], T::RAIL_WIDTH / 2.0, riser[2], riser[1])
+
+      lower = STRIPS.select { |bottom, _, _| bottom < T::VDD_RAIL_Y }
+      extb = T.snap(lower.map { |_, start, length| start + length }.max + EXTB_PAST)
+      psd = T.snap(PAIR_LEFT - PSD_PAST)
+      raise "strip EXTBlock #{T.snap(psd - extb)} um from pSD, under #{EXTB_PSD} um" if T.snap(psd - extb) < EXTB_PSD
+    end
+
+    # --- cell ---------------------------------------------------------------
+
+    def self.build
+      layout = K.new_layout
+      cell = layout.create_cell("bias_ref")
+      width = T.draw(layout, cell, SITES)
+      d = Drawing.new(layout, cell)
+
+      lower = draw_lower_band(d)
+      draw_pair(d, lower)
+      upper = draw_upper_band(d)
+      hold_upper_strap(d, lower[:vbn_x])
+      draw_strips(d, width, upper[:s].min)
+
+      # NMOS Activ from the sides
+      first = [ARRAY_LEFT, upper[:left]].min
+      last = [lower[:right], upper[:right]].max
+      unless first >= ACTIV_INSIDE && last <= T.snap(width - ACTIV_INSIDE)
+        raise "NMOS Activ from #{first} to #{last} um comes within #{ACTIV_INSIDE} um of a cell side"
+      end
+      [layout, cell, d.crossings]
+    end
+
+    def self.write(path)
+      layout, cell, crossings = build
+      layout.write(path)
+      length = STRIPS.sum { |_, _, l| l }
+      listed = crossings.sort.map { |x, net| "#{net} at x = #{format('%.2f', x)}" }.join(", ")
+      puts "bias_ref: cell #{T.width_for_sites(SITES)} x #{T::CELL_HEIGHT} um, rsil #{format('%.1f', length)} um " \
+           "in #{STRIPS.size} strips, Metal2 across VDD: #{listed} -> #{path}"
+      cell
+    end
+
+  end
+end
+
+Perivolt::BiasRef.write($output || "build/gds/bias_ref.gds")

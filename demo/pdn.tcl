@@ -1,0 +1,35 @@
+# ---------------------------------------------------------------------------
+# pdn.tcl: demonstrator power grid with wide stripe gaps
+# ---------------------------------------------------------------------------
+
+# The platform's grid with the TopMetal1 and TopMetal2 stripes set by
+# config.mk, whose gaps hold the widest row cell; place_rows.tcl reads the
+# same values
+
+# --- global connections -----------------------------------------------------
+
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+# --- voltage domain ---------------------------------------------------------
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# --- grid -------------------------------------------------------------------
+
+set stripe_offset $::env(PERIVOLT_STRIPE_OFFSET)
+set stripe_pitch  $::env(PERIVOLT_STRIPE_PITCH)
+set stripe_width  $::env(PERIVOLT_STRIPE_WIDTH)
+
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
+add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
+  -core_offsets {4.5} -connect_to_pads
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins \
+  -extend_to_core_ring
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width $stripe_width -pitch $stripe_pitch \
+  -offset $stripe_offset -extend_to_core_ring
+add_pdn_stripe -grid {grid} -layer {TopMetal2} -width $stripe_width -pitch $stripe_pitch \
+  -offset $stripe_offset -extend_to_core_ring
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
+add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
