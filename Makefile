@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 BLOCKS     := esd_dn_sq esd_dn_lin
-ROW_CELLS  := term_d100 bias_ref
+ROW_CELLS  := term_d100 bias_ref rx_cml
 CELLS      := $(BLOCKS) $(ROW_CELLS)
 SITE       := PerivoltSlot
 CONFIG     := signoff/perivolt.toml
@@ -23,7 +23,7 @@ HELPERS    := $(wildcard layout/*.rb)
 
 .PHONY: all gds extract lef views reports test pytest signoff pending clean
 
-all: gds extract lef demo reports
+all: gds extract lef lib demo reports
 
 # --- layout -----------------------------------------------------------------
 
@@ -78,7 +78,7 @@ test: pytest signoff
 pytest: gds lef extract demo
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds lef demo
+signoff: gds lef lib demo
 	signoff run $(CONFIG)
 
 pending:
@@ -86,3 +86,40 @@ pending:
 
 clean:
 	rm -rf build
+
+# --- Liberty ----------------------------------------------------------------
+
+# The fixture, legal inputs and levels come from the configuration's
+# [[cell]] entry, the same that signoff simulates with. The other row
+# cells have no logic, and each is held by the fixture of its own entry
+LIB_CONFIG ?= $(CONFIG)
+LIB_JOBS   ?= 8
+LIBERTY    := build/lib/perivolt_tt.lib build/lib/perivolt_ss.lib
+LIB_MODEL  := build/verilog/rx_cml.v
+LIB_CODE   := perivolt/liberty.py perivolt/waveform.py perivolt/spice.py
+LIB_PLAIN  := $(filter-out rx_cml,$(ROW_CELLS))
+LIB_VIEWS  := $(foreach cell,$(LIB_PLAIN),build/extracted/$(cell).spice build/gds/$(cell).gds cells/$(cell)/$(cell).spice)
+
+.PHONY: lib verilog lib-views
+
+lib: $(LIBERTY) $(LIB_MODEL)
+
+verilog: $(LIB_MODEL)
+
+build/lib/perivolt_%.lib: build/extracted/rx_cml.spice build/extracted/bias_ref.spice build/gds/rx_cml.gds \
+                         $(LIB_VIEWS) $(LIB_CODE) $(LIB_CONFIG)
+	$(PYTHON) -m perivolt.liberty --config $(LIB_CONFIG) --corner $* --jobs $(LIB_JOBS) \
+	  --netlist build/extracted/rx_cml.spice --bias build/extracted/bias_ref.spice \
+	  --layout build/gds/rx_cml.gds --extracted 'build/extracted/{cell}.spice' \
+	  --layouts 'build/gds/{cell}.gds' --out $@
+
+$(LIB_MODEL): build/lib/perivolt_tt.lib perivolt/verilog.py
+	$(PYTHON) -m perivolt.verilog --lib $< --cell rx_cml --out $@
+
+# Copy the rebuilt Liberty and Verilog over the committed ones
+views: lib-views
+
+lib-views: $(LIBERTY) $(LIB_MODEL)
+	@mkdir -p lib
+	cp $(LIBERTY) lib/
+	cp $(LIB_MODEL) cells/rx_cml/rx_cml.v

@@ -4,7 +4,7 @@
 
 # Shield these nets from repair, which after global routing stopped with
 # RSZ-0074 on VT, a net that reaches both terminations
-set analog_pins {INP INN VT VBN IOUT}
+set analog_pins {INP INN VT VBN IOUT A A_N Y Y_N}
 
 foreach instance [[ord::get_db_block] getInsts] {
     set site [[$instance getMaster] getSite]

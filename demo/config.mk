@@ -9,7 +9,7 @@ export DESIGN_NICKNAME = perivolt_demo
 # --- row cells --------------------------------------------------------------
 
 PERIVOLT_HOME ?= $(abspath $(DESIGN_DIR)/..)
-ROW_CELLS     ?= term_d100 bias_ref
+ROW_CELLS     ?= term_d100 bias_ref rx_cml
 SITE_LEF      ?= $(PERIVOLT_HOME)/lef/perivolt_site.lef
 ROW_LEF       ?= $(ROW_CELLS:%=$(PERIVOLT_HOME)/build/lef/%.lef)
 ROW_GDS       ?= $(ROW_CELLS:%=$(PERIVOLT_HOME)/build/gds/%.gds)

@@ -10,6 +10,10 @@ module perivolt_demo (
     inout  VT,
     inout  VBN,
     inout  IOUT,
+    output DATA_Y,
+    output DATA_Y_N,
+    output CLOCK_Y,
+    output CLOCK_Y_N,
     input  D,
     input  CLK,
     input  RESET_B,
@@ -26,6 +30,14 @@ module perivolt_demo (
         .VBN ()
     );
 
+    rx_cml data_rx (
+        .A   (DATA_INP),
+        .A_N (DATA_INN),
+        .Y   (DATA_Y),
+        .Y_N (DATA_Y_N),
+        .VBN (VBN)
+    );
+
     // --- clock channel -----------------------------------------------------
 
     term_d100 clock_term (
@@ -33,6 +45,14 @@ module perivolt_demo (
         .INN (CLOCK_INN),
         .VT  (VT),
         .VBN ()
+    );
+
+    rx_cml clock_rx (
+        .A   (CLOCK_INP),
+        .A_N (CLOCK_INN),
+        .Y   (CLOCK_Y),
+        .Y_N (CLOCK_Y_N),
+        .VBN (VBN)
     );
 
     // --- bias --------------------------------------------------------------

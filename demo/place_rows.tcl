@@ -6,8 +6,10 @@
 # Cells that share a slot go left to right in the order given.
 set placements {
     data_term   4
+    data_rx     4
     bias        6
     clock_term  8
+    clock_rx    8
 }
 
 # TopMetal1 stripes of pdn.tcl, from the values that config.mk exports.

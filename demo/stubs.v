@@ -21,3 +21,15 @@ module bias_ref (
     inout VSS
 );
 endmodule
+
+(* blackbox *)
+module rx_cml (
+    input  A,
+    input  A_N,
+    output Y,
+    output Y_N,
+    inout  VBN,
+    inout  VDD,
+    inout  VSS
+);
+endmodule

@@ -13,7 +13,7 @@ The rows state what covers each finding, not its result, and a covering part tha
 ==========
 
 The table lists the twenty-three findings in the order of the Perivolt Design Review.
-The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100`` and ``bias_ref``, with their layouts, schematics, benches and three faults, and the demonstrator block holds ``term_d100`` and ``bias_ref``.
+The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_ref`` and ``rx_cml``, with their layouts, schematics, benches and five faults, and the demonstrator block holds ``term_d100``, ``bias_ref`` and ``rx_cml``.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,11 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100`` and ``bi
      - critical
      - With the kit's mismatch, no input pair size met ±15 mV at mean ± 3σ together with 15 fF of input capacitance.
      - The input capacitance limit becomes 25 fF and the offset limit stays ±15 mV, with the pair sized near 4/0.4 µm.
-     - Not built yet: the offset Monte Carlo with 60 samples and the input capacitance bench come with ``rx_cml``.
+     - The rows ``rx_cml_offset`` (bench ``rx_cml_mc``, 60 samples at tt) and ``rx_cml_cin`` (bench ``rx_cml_ac``) in ``signoff run``, on a pair of 4.75/0.5 µm.
+       The offset gives −12.10 mV to 11.53 mV at mean ± 3σ, and the input capacitance 15.96 fF at tt and 15.00 fF at ss, at 1 GHz.
+       At 3.8/0.4 µm a 60-sample run on the schematic gave −14.4 mV to 13.2 mV, too close to the limit, so the pair grew (``doc/rx_cml.rst``, section 3).
+       The fault ``rx_cml_input_narrowed`` narrows one input device by 10% and must fail the offset row.
+       In ``signoff run`` it gave 1.29 mV to 23.14 mV at mean ± 3σ.
    * - 5
      - Bias start-up row could not fail
      - major
@@ -201,8 +205,8 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100`` and ``bi
      - ``bias_ref`` uses ``rsil``. The rows ``bias_ref_current`` (42.21 µA at ss and 125 °C) and ``bias_ref_startup`` (5.22 ns at tt and 17.46 ns at ss, both at −40 °C) in ``signoff run``.
        A sweep from −40 °C to 125 °C keeps the current between 42.2 µA and 61.6 µA at tt and ss (``doc/bias_ref.rst``, section 6).
 
-The fault that removes one segment's only contact from ``esd_dn_sq`` must fail LVS.
-It belongs to no finding.
+The fault that removes one segment's only contact from ``esd_dn_sq`` must fail LVS, and the fault that swaps the ``rx_cml`` inputs in layout and schematic must fail ``logic``.
+They belong to no finding.
 
 3 Per-instance leakage
 ======================
@@ -258,9 +262,11 @@ A later reading of Perivolt Architecture found three more cases, listed here wit
        With AC-coupled inputs and ``VT`` open, the pads drift towards 0 V and the NMOS input pair cuts off.
      - ``VT`` becomes a demonstrator pin with a stated range of 0.87 V to 0.93 V (finding 20).
        The ``rx_cml`` and demonstrator benches run with AC-coupled inputs and ``VT`` at each end of that range.
-     - ``VT`` is a pin of the demonstrator, and ``term_d100_dc`` runs at both ends of the range.
-       Not built yet: the ``rx_cml`` and demonstrator benches, listed in ``signoff/pending``.
+     - ``VT`` is a pin of the demonstrator, and ``term_d100_dc`` and ``rx_cml_dc`` run at both ends of the range.
+       The ``rx_cml`` swing is 0.782 V and 0.787 V at tt and 0.597 V and 0.600 V at ss, at 0.87 V and 0.93 V.
+       Not built yet: the demonstrator benches, listed in ``signoff/pending``.
    * - c
      - The ``rx_cml`` rows could pass with an ideal ``VBN``, while a ``bias_ref`` inside its own 40 µA to 60 µA row gives a tail current 1.2 times larger in the block.
      - Every ``rx_cml`` bench drives ``VBN`` from the extracted ``bias_ref`` at the same corner, loaded as in the demonstrator.
-     - Not built yet, listed in ``signoff/pending``.
+     - Every ``rx_cml`` bench takes ``VBN`` from the extracted ``bias_ref`` on a supply of its own, with a second ``rx_cml`` on ``VBN`` as in the demonstrator.
+       ``logic``, ``arcs`` and the Liberty characteriser take the same bias through the cell's ``fixture`` in ``signoff/perivolt.toml``.

@@ -9,7 +9,7 @@ The receiver-side cells ``term_d100``, ``bias_ref``, ``rx_cml`` and ``cml2cmos``
 Channels stack on it, and the cells place and route beside the kit's standard cells.
 This datasheet restates the template numbers of Perivolt Architecture, section 2, and describes what the template draws.
 ``layout/template.rb`` holds the numbers that cell scripts read and draws the parts that every row cell shares.
-``term_d100`` and ``bias_ref`` are drawn on it.
+``term_d100``, ``bias_ref`` and ``rx_cml`` are drawn on it.
 The ESD cells are blocks and do not use the template.
 
 2 Site and rows
@@ -228,7 +228,7 @@ The demonstrator in ``demo/`` is the reference use, and it supplies the settings
      - ``demo/pdn.tcl``, the platform's grid with TopMetal1 and TopMetal2 stripes 75.6 µm apart
      - a gap between stripes holds ``bias_ref``, which is 66.72 µm wide
    * - ``PRE_GLOBAL_ROUTE_TCL``
-     - ``demo/analog_nets.tcl``, dont_touch on the ``INP``, ``INN``, ``VT``, ``VBN`` and ``IOUT`` nets
+     - ``demo/analog_nets.tcl``, dont_touch on the nets at the template cells' ``INP``, ``INN``, ``VT``, ``VBN``, ``IOUT``, ``A``, ``A_N``, ``Y`` and ``Y_N`` pins
      - the repair step after global routing stops with RSZ-0074 on a net that ends on two pins of one cell
 
 The block's power grid drops via stacks from Metal1 to TopMetal1 on every rail under each TopMetal1 stripe.

@@ -11,6 +11,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import resistor
+from .resistor import number
 from .spice import ROOT, SimulationError, corners, models, run
 
 SCHEMATIC    = ROOT / "cells" / "bias_ref" / "bias_ref.spice"
@@ -23,20 +25,24 @@ GROUND       = "VSS"
 FIT_LOW      = 40e-6
 FIT_HIGH     = 70e-6
 
-CARD_NOMINAL = 27.0
-SECTIONS     = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}
-SCALE        = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
 @dataclass(frozen=True)
 class Core:
-    width:       float
-    length:      float
-    fingers:     int
-    ratio:       float
-    strips:      int
-    strip_width: float
-    body_length: float
+    width:         float
+    length:        float
+    fingers:       int
+    ratio:         float
+    strip_width:   float
+    strip_lengths: tuple[float, ...]
+
+    @property
+    def strips(self) -> int:
+        return len(self.strip_lengths)
+
+    @property
+    def body_length(self) -> float:
+        return sum(self.strip_lengths)
 
 
 @dataclass(frozen=True)
@@ -50,16 +56,6 @@ class Figure:
 
 
 # --- schematic ----------------------------------------------------------------
-
-def number(text: str) -> float:
-    match = re.fullmatch(r"([-+0-9.eE]+)([munp]?)", text.strip())
-    if not match:
-        raise SimulationError(f"unreadable value {text!r}")
-    try:
-        return float(match[1]) * SCALE[match[2]]
-    except ValueError as error:
-        raise SimulationError(f"unreadable value {text!r}") from error
-
 
 def instances(text: str) -> list[tuple[list[str], str, dict[str, float]]]:
     joined = re.sub(r"\n\+", " ", text)
@@ -107,42 +103,13 @@ def read_core(path: Path = SCHEMATIC) -> Core:
     if len(widths) != 1:
         raise SimulationError(f"{path}: the {RESISTOR} strips differ in width")
     return Core(diode["w"], diode["l"], int(diode.get("ng", 1)), pair["w"] / diode["w"],
-                len(lengths), widths.pop(), sum(lengths))
+                widths.pop(), tuple(lengths))
 
 
-# --- kit cards ----------------------------------------------------------------
+# --- resistor -------------------------------------------------------------------
 
-def sheet_resistance(section: str) -> float:
-    path = models() / "cornerRES.lib"
-    text = path.read_text(errors="replace")
-    match = re.search(rf"(?ims)^\.lib\s+{section}\s*$(.*?)^\.endl", text)
-    value = match and re.search(r"rsh_rsil\s*=\s*(\S+)", match[1])
-    if not value:
-        raise SimulationError(f"{path}: no rsh_rsil in {section}")
-    return number(value[1])
-
-
-def strip_card() -> dict[str, float]:
-    path = models() / "resistors_mod.lib"
-    text = path.read_text(errors="replace")
-    match = re.search(r"(?ims)^\.subckt\s+rsil\b(.*?)^\.ends", text)
-    patterns = {"widening": r"weff\s*=\s*w\s*\+\s*(\S+)", "head": r"rzspec\s*=\s*(\S+)",
-                "tc1": r"\btc1\s*=\s*(\S+)", "tc2": r"\btc2\s*=\s*(\S+)"}
-    found = {key: match and re.search(pattern, match[1]) for key, pattern in patterns.items()}
-    if not all(found.values()):
-        raise SimulationError(f"{path}: rsil card lacks " + ", ".join(key for key, value in found.items() if not value))
-    return {key: number(value[1]) for key, value in found.items()}
-
-
-# Body of each strip plus one head resistance at each end, both with the
-# card's temperature coefficients about the model's default 27 C
-def resistance(core: Core, section: str, celsius: float) -> float:
-    sheet = sheet_resistance(section)
-    card = strip_card()
-    body = sheet * core.body_length / (core.strip_width + card["widening"])
-    heads = 2 * core.strips * card["head"] / core.strip_width
-    rise = celsius - CARD_NOMINAL
-    return (body + heads) * (1 + card["tc1"] * rise + card["tc2"] * rise ** 2)
+def resistance(core: Core, corner_section: str, celsius: float) -> float:
+    return resistor.series(RESISTOR, core.strip_width, list(core.strip_lengths), corner_section, celsius)
 
 
 # --- device fit ---------------------------------------------------------------
@@ -180,9 +147,7 @@ echo "high = $&v(g)"
 
 
 def hand_figure(core: Core, corner, folder: Path) -> Figure:
-    if corner.process not in SECTIONS:
-        raise SimulationError(f"no resistor section for process {corner.process}")
-    ohms = resistance(core, SECTIONS[corner.process], corner.temp)
+    ohms = resistance(core, resistor.section(corner.process), corner.temp)
     degeneration = (1 - 1 / math.sqrt(core.ratio)) ** 2
 
     # Square law through two points of the diode

@@ -14,8 +14,8 @@ PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "
 def test_demonstrator_keeps_template_tracks_and_row_pairs(root):
     routed = root / RESULTS / "6_final.def"
     assert routed.is_file(), f"{routed} is missing; run make demo"
-    views = [root / "build" / "lef" / f"{cell}.lef" for cell in ("term_d100", "bias_ref")]
+    views = [root / "build" / "lef" / f"{cell}.lef" for cell in ("term_d100", "bias_ref", "rx_cml")]
     views.append(PLATFORM / "sg13g2_stdcell.lef")
     result = grid.check(routed, views)
     assert result.passed, "\n".join(result.lines())
-    assert result.cells == 3
+    assert result.cells == 5

@@ -5,6 +5,7 @@
 
 require_relative "../../layout/kit"
 require_relative "../../layout/template"
+require_relative "../../layout/rows"
 
 module Perivolt
   module BiasRef
@@ -12,15 +13,13 @@ module Perivolt
     K = Perivolt::Kit
     T = Perivolt::Template
 
-    SITES = 139
+    include Perivolt::Rows
+    extend Perivolt::Rows
 
-    # Keep NMOS Activ 0.34 um inside each side, pSD.d clear of a neighbour's
-    # pSD that reaches 0.16 um past its side
-    ACTIV_INSIDE = 0.34
+    SITES = 139
 
     # --- devices (um) -------------------------------------------------------
 
-    NMOS_FINGER   = T.snap(T::NMOS_BAND_FAR - T::NMOS_GATE_NEAR)
     PMOS_FINGER   = 1.00
     MIRROR_LENGTH = 2.0    # M1, M2, M5 and their dummies
     PAIR_LENGTH   = 1.5    # MP1, MP2
@@ -34,18 +33,6 @@ module Perivolt
     MIRROR_UNITS = %w[M1 M5 M5 M1 M1 M5 M5 M1].freeze
     PAIR_UNITS   = %w[MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2].freeze
 
-    # --- PCell geometry (um) ------------------------------------------------
-
-    COLUMN       = 0.30   # source or drain Activ
-    GATE_GAP     = 0.04   # column edge to gate
-    COLUMN_METAL = 0.16
-    CONTACT      = 0.16
-    CONTACT_CAP  = 0.05   # M1.c1
-    TAB_ENCLOSE  = 0.07   # Cnt.d
-    POLY_SPACE   = 0.18   # Gat.b
-    POLY_ACTIV   = 0.07   # Gat.d
-    ACTIV_GAP    = 0.21   # Act.b
-
     # --- rows (um) ----------------------------------------------------------
 
     ARRAY_LEFT = 3.96     # lower band, MS2 then ends 1.56 inside the right side
@@ -54,10 +41,7 @@ module Perivolt
     PAIR_Y     = 2.30
     PULL_Y     = 3.00     # above the X and PG wiring
 
-    # Gate straps run in poly so that Metal1 can cross them
-    NMOS_STRAP = [1.58, 1.71].freeze
-    NMOS_TAB   = [1.50, 1.80].freeze
-    NMOS_CUT   = [1.57, 1.73].freeze
+    # PMOS gate straps run in poly so that Metal1 can cross them
     PMOS_STRAP = [1.99, 2.12].freeze
     PMOS_TAB   = [1.89, 2.19].freeze
     PMOS_CUT   = [1.96, 2.12].freeze
@@ -96,10 +80,6 @@ module Perivolt
 
     # --- wiring (um) --------------------------------------------------------
 
-    VIA          = 0.19
-    VIA_SIDE     = 0.01   # V1.c
-    VIA_CAP      = 0.05
-    WIRE         = 0.20
     IOUT_TRACK   = 7
     S_LOWER_Y    = 1.25
     S_UPPER_Y    = 6.31
@@ -107,132 +87,11 @@ module Perivolt
     VBN_START_Y  = 0.90
     VBN_UPPER_Y  = 5.745
     S_JOG_Y      = 5.75
-    STUB_Y       = 1.80   # Via1 over an NMOS tab, clear of the S and IOUT buses
     M2_GATE      = 2      # lower M2 gate that holds its VBN strap
     PAD_LENGTH   = 0.50   # Metal2 area (M2.d) on a lone Via1 and Via2
     PAD_WIDE     = 0.44   # Metal1 area (M1.d) on a lone contact and Via1
-    HOLD_WIDE    = 0.24   # the same over an NMOS tab
     METAL2_SPACE = 0.21   # M2.b
     PG_PAST      = 0.34   # PG via beyond the MS2 Activ
-    PIN_LENGTH   = 1.92
-
-    # --- drawing ------------------------------------------------------------
-
-    class Drawing
-
-      attr_reader :layout, :cell, :crossings
-
-      def initialize(layout, cell)
-        @layout = layout
-        @cell = cell
-        @crossings = []
-      end
-
-      def box(key, x1, y1, x2, y2)
-        K.box(@cell, K.layer(@layout, key), K.snap(x1), K.snap(y1), K.snap(x2), K.snap(y2))
-      end
-
-      def place(device, x, y, mirror = false)
-        trans = mirror ? RBA::DTrans.new(RBA::DTrans::M0, x, y) : RBA::DTrans.new(x, y)
-        @cell.insert(RBA::DCellInstArray.new(device, trans))
-      end
-
-      # Draw Via1 with its Metal1 and Metal2 caps along the wire's run
-      def via1(x, y, vertical: true)
-        half = VIA / 2.0
-        K.square(@cell, K.layer(@layout, :via1), K.snap(x), K.snap(y), VIA)
-        along = half + VIA_CAP
-        if vertical
-          box(:metal1, x - half - VIA_SIDE, y - along, x + half + VIA_SIDE, y + along)
-          box(:metal2, x - WIRE / 2.0, y - along, x + WIRE / 2.0, y + along)
-        else
-          box(:metal1, x - along, y - half - VIA_SIDE, x + along, y + half + VIA_SIDE)
-          box(:metal2, x - along, y - WIRE / 2.0, x + along, y + WIRE / 2.0)
-        end
-      end
-
-      def via2(x, y)
-        K.square(@cell, K.layer(@layout, :via2), K.snap(x), K.snap(y), VIA)
-        along = VIA / 2.0 + VIA_CAP
-        box(:metal2, x - WIRE / 2.0, y - along, x + WIRE / 2.0, y + along)
-      end
-
-      def contact(x, y1, y2, across: true)
-        half = CONTACT / 2.0
-        box(:cont, x - half, y1, x + half, y2)
-        if across
-          box(:metal1, x - half - CONTACT_CAP, y1, x + half + CONTACT_CAP, y2)
-        else
-          box(:metal1, x - half, y1 - CONTACT_CAP, x + half, y2 + CONTACT_CAP)
-        end
-      end
-
-      def column_metal(x, y1, y2)
-        box(:metal1, x - COLUMN_METAL / 2.0, y1, x + COLUMN_METAL / 2.0, y2)
-      end
-
-      def vertical_wire(x, y1, y2)
-        box(:metal2, x - WIRE / 2.0, y1, x + WIRE / 2.0, y2)
-      end
-
-      def horizontal_wire(x1, x2, y)
-        box(:metal2, x1, y - WIRE / 2.0, x2, y + WIRE / 2.0)
-      end
-
-      # Record a Metal2 wire across the VDD rail for the datasheet
-      def crossing(x, net)
-        @crossings << [K.snap(x), net]
-      end
-
-      def text(key, name, x, y)
-        K.label(@cell, K.layer(@layout, key), name, K.snap(x), K.snap(y))
-      end
-
-    end
-
-    # --- rows of fingers ----------------------------------------------------
-
-    def self.pitch(length)
-      K.snap(length + COLUMN + 2 * GATE_GAP)
-    end
-
-    def self.columns(left, length, fingers)
-      (0..fingers).map { |i| K.snap(left + i * pitch(length) + COLUMN / 2.0) }
-    end
-
-    def self.gates(left, length, fingers)
-      (0...fingers).map do |i|
-        start = K.snap(left + COLUMN + GATE_GAP + i * pitch(length))
-        [start, K.snap(start + length)]
-      end
-    end
-
-    def self.span(length, fingers)
-      K.snap(fingers * pitch(length) + COLUMN)
-    end
-
-    def self.centre(gate)
-      K.snap((gate[0] + gate[1]) / 2.0)
-    end
-
-    # Tie a dummy gate to its outer column through a poly tab past the Activ
-    def self.tie_gate(d, x, outer, tab, cut, activ_edge)
-      d.box(:gatpoly, x - COLUMN / 2.0, tab[0], x + COLUMN / 2.0, tab[1])
-      d.contact(x, *cut)
-      half = COLUMN_METAL / 2.0
-      d.box(:metal1, [x, outer].min - half, cut[0], [x, outer].max + half, cut[1])
-      d.column_metal(outer, *[activ_edge, cut[0], cut[1]].minmax)
-    end
-
-    # Carry a VSS column's Activ out to the band edge beside the gate
-    # endcaps, Gat.d clear of them, so that only source and drain Activ
-    # meet the band edge
-    def self.activ_tab(d, x, y1, y2, open_left: false, open_right: false)
-      beside = COLUMN / 2.0 + GATE_GAP - POLY_ACTIV
-      left  = open_left  ? x - COLUMN / 2.0 : x - beside
-      right = open_right ? x + COLUMN / 2.0 : x + beside
-      d.box(:activ, left, y1, right, y2)
-    end
 
     # --- lower band: dummies, M1 and M5, M2, MS3, MS2 -----------------------
 
@@ -360,13 +219,6 @@ module Perivolt
       }
     end
 
-    # Carry an NMOS tab's contact up to a Via1 above it, wide enough for M1.d
-    def self.hold(d, x)
-      half = HOLD_WIDE / 2.0
-      d.box(:metal1, x - half, NMOS_CUT[0] - CONTACT_CAP, x + half, STUB_Y + VIA / 2.0 + VIA_CAP)
-      d.via1(x, STUB_Y)
-    end
-
     # --- NWell, lower half: MP1 and MP2, MS1, PG strap ----------------------
 
     def self.draw_pair(d, lower)
@@ -475,10 +327,6 @@ module Perivolt
             vss + COLUMN / 2.0, PULL_CUT[1] + TAB_ENCLOSE)
       d.contact(vss, *PULL_CUT, across: false)
       d.column_metal(vss, band_top, PULL_CUT[1])
-    end
-
-    def self.reach_pad
-      VIA / 2.0 + VIA_CAP
     end
 
     # --- upper band: a dummy and the rest of M2 -----------------------------

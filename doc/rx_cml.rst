@@ -1,0 +1,296 @@
+==============================
+Perivolt rx_cml input buffer
+==============================
+
+1 Function
+==========
+
+``rx_cml`` is the first stage of a Perivolt receiver channel.
+It is a current-mode buffer with an NMOS input pair, ``rppd`` loads to VDD and a tail current set by the bias rail ``VBN``.
+It takes the terminated differential input on ``A`` and ``A_N`` and drives ``Y`` and ``Y_N`` with a reduced swing below VDD.
+``Y`` follows ``A`` and ``Y_N`` follows ``A_N``.
+The inputs are legal only as a complementary pair, and the input common mode is the termination's ``VT``, from 0.87 V to 0.93 V, with at most 300 mV peak to peak on each leg.
+The cell sits on the row template of ``doc/template.rst`` beside ``term_d100`` and takes its tail bias from ``bias_ref``.
+
+2 Pins
+======
+
+The P half holds ``A`` and ``Y_N`` below the VDD rail, and the N half holds ``A_N`` and ``Y`` at the mirrored heights.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 14 48
+
+   * - Pin
+     - Layer
+     - Centre y (µm)
+     - Track
+     - Use
+   * - ``A``
+     - Metal2
+     - 1.68
+     - P, k = 5
+     - positive input
+   * - ``A_N``
+     - Metal2
+     - 5.88
+     - N, k = 5
+     - negative input
+   * - ``Y_N``
+     - Metal2
+     - 0.84
+     - P, k = 7
+     - negative output, follows ``A_N``
+   * - ``Y``
+     - Metal2
+     - 6.72
+     - N, k = 7
+     - positive output, follows ``A``
+   * - ``VBN``
+     - Metal3
+     - 2.94
+     - bias rail
+     - tail bias from ``bias_ref``
+   * - ``VDD``
+     - Metal1
+     - 3.78
+     - rail
+     - supply, load resistors and NWell
+   * - ``VSS``
+     - Metal1
+     - 0 and 7.56
+     - rails
+     - ground and substrate ties, two pieces of one port
+
+3 Circuit
+=========
+
+The pair steers the tail current into one load or the other.
+The tail is two copies of the ``bias_ref`` diode M1 at its length of 2 µm, so it carries twice the reference current.
+The devices are listed below as in ``cells/rx_cml/rx_cml.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 16 16 38
+
+   * - Device
+     - Kit device
+     - W (µm)
+     - L (µm)
+     - Role
+   * - XMA, XMB
+     - ``sg13_lv_nmos``
+     - 4.75, 5 fingers each
+     - 0.5
+     - input pair
+   * - XRA, XRB
+     - ``rppd``
+     - 1.0
+     - 14
+     - loads, 3.69 kΩ each at tt and 25 °C
+   * - XMTA, XMTB
+     - ``sg13_lv_nmos``
+     - 7.6, 8 fingers each
+     - 2.0
+     - tail, one half in each NMOS band
+
+The pair is larger than the 4/0.4 µm that the Perivolt Design Review found for the offset row (finding 4).
+At 3.8/0.4 µm a schematic run of 60 samples gave mean ± 3σ from −14.4 mV to 13.2 mV, too close to ±15 mV, and the input capacitance left room for the larger pair.
+
+4 Layout
+========
+
+The cell is 57 sites wide, 27.36 µm × 7.56 µm, or 206.8 µm².
+The lower half holds, from the left, a dummy, XMA, a dummy, the tail half XMTA and the load XRA, and the upper half is its mirror image about the VDD rail.
+Each side of the pair has an all-VSS dummy of the pair's length, so both pair devices see the same neighbours.
+The outputs, the tail and the inputs run on Metal2 buses on the P tracks and their mirrors.
+
+The cell crosses the VDD rail band twice, as the table below lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Net
+     - Layer
+     - Where
+   * - TAIL
+     - Metal2, 0.20 µm wide
+     - x = 19.57 µm
+   * - ``VBN``
+     - Metal2, 0.20 µm wide
+     - x = 20.76 µm, with one Via2 onto the rail
+
+A block must keep TopMetal1 power stripes off the cell, because the grid's via stacks on the VDD rail would short these wires.
+The demonstrator places every template cell between stripes.
+
+5 Results
+=========
+
+The figures below come from ``signoff run signoff/perivolt.toml`` on the extracted netlists, at the corners of the specification.
+Every bench takes ``VBN`` from the extracted ``bias_ref`` on a supply of its own, with a second ``rx_cml`` on ``VBN`` as in the demonstrator.
+The swing bench sets the inputs to ``VT`` ± 150 mV in both orders and takes the difference of ``Y`` − ``Y_N``, at ``VT`` = 0.87 V and 0.93 V.
+The capacitance bench drives one input with an AC signal at 1 GHz, holds the other, and loads each output with 10 fF.
+The offset bench sweeps the differential input and finds where ``Y`` equals ``Y_N``.
+
+The table gives each row at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - tt
+     - ss
+     - Limit
+   * - Differential swing at ``VT`` = 0.87 V and 0.93 V (V peak to peak)
+     - 0.782, 0.787
+     - 0.597, 0.600
+     - 0.5 to 0.9
+   * - Supply current at ``VT`` = 0.87 V and 0.93 V (µA)
+     - 112.6, 113.8
+     - 82.0, 82.9
+     - at most 500
+   * - Input capacitance of ``A`` and ``A_N`` at 1 GHz (fF)
+     - 15.95, 15.96
+     - 14.99, 15.01
+     - at most 25
+   * - Input offset, mean ± 3σ of 60 samples (mV)
+     - −12.10 to 11.53
+     - tt only
+     - −15 to 15
+
+The same capacitance bench prints the small-signal gain and bandwidth from ``A``, ``A_N`` to ``Y``, ``Y_N`` into the 10 fF loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ss
+   * - Differential gain at 1 MHz (dB)
+     - 4.87
+     - 1.97
+   * - −3 dB bandwidth (GHz)
+     - 3.09
+     - 2.89
+
+The offset samples have σ = 3.94 mV.
+The gain at ss is low because the pair carries 27% less current there while its input range stays the same, but the full 300 mV input still switches the tail to 0.597 V of output.
+
+6 Timing
+========
+
+``lib/perivolt_tt.lib`` and ``lib/perivolt_ss.lib`` hold the cell's timing, written by ``perivolt/liberty.py`` (``make lib``) from ngspice runs on the extracted netlist with the same bias fixture as the benches.
+The tables span input slews of 10 ps to 300 ps and loads of 2 fF to 60 fF on a 10 × 10 grid, the same load on both outputs.
+Delays are taken at 50% of each signal's own swing and slews from 20% to 80%, so a timer must use the library's thresholds.
+The tables below are excerpts of the ``A`` to ``Y`` arc, whose ``A_N`` to ``Y`` twin is the same event.
+
+At 10 fF the delay changes little with input slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Input slew (ps)
+     - Rise delay tt (ps)
+     - Fall delay tt (ps)
+     - Rise delay ss (ps)
+     - Fall delay ss (ps)
+   * - 10
+     - 55.3
+     - 51.8
+     - 66.3
+     - 62.3
+   * - 45
+     - 55.6
+     - 53.7
+     - 66.5
+     - 64.7
+   * - 140
+     - 61.3
+     - 67.7
+     - 73.9
+     - 82.0
+   * - 300
+     - 63.4
+     - 72.6
+     - 75.0
+     - 88.2
+
+At 45 ps of input slew the load sets the delay and the output slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Load (fF)
+     - Rise delay tt (ps)
+     - Rise slew tt (ps)
+     - Rise delay ss (ps)
+     - Rise slew ss (ps)
+   * - 2
+     - 37.8
+     - 56.1
+     - 45.0
+     - 56.4
+   * - 10
+     - 55.6
+     - 87.6
+     - 66.5
+     - 93.6
+   * - 29
+     - 101.8
+     - 176.0
+     - 119.2
+     - 195.8
+   * - 60
+     - 178.7
+     - 330.0
+     - 205.0
+     - 365.7
+
+The Liberty pin capacitance of ``A`` and ``A_N`` is 21.8 fF at tt and 20.5 fF at ss.
+It is the charge over the full 300 mV input swing, which includes the Miller charge as the outputs swing, and it is larger than the small-signal figure of the row at 1 GHz.
+The static supply current is the cell's leakage in the Liberty view, 113.3 µA at tt and 82.4 µA at ss.
+``cells/rx_cml/rx_cml.v`` is generated from the tt library by ``perivolt/verilog.py``, and its ``specify`` delays are the entries at 45 ps and 10 fF.
+``signoff run`` re-simulates the tables in its ``arcs`` check and the function in its ``logic`` check, through the same fixture.
+
+7 Hand check
+============
+
+With the tail switched fully to one side, one output sits at VDD and the other one tail current times one load below it.
+The differential swing is then twice the tail current times the load.
+The tail is two copies of the ``bias_ref`` diode, so it carries twice the reference current, 115.7 µA at tt from the 57.86 µA of ``bias_ref_current``.
+Each load is 3687 Ω at tt and 25 °C by the ``rppd`` card (260 Ω/sq over 14 µm by 1.006 µm, and 35 Ω·µm at each end).
+The hand figure is 2 × 115.7 µA × 3687 Ω = 0.853 V, 9% over the simulated 0.782 V.
+The pair does not switch fully at ±150 mV, and the tail carries 112.6 µA rather than 115.7 µA, because its drain sits lower than that of the ``bias_ref`` diode.
+``python -m perivolt.swing --iref-ua 57.86`` gives the hand figure, and ``tests/test_swing.py`` holds it within 20% of the swing bench on the extracted cells at tt.
+At ss the same calculation gives 0.697 V against 0.597 V, 17% over.
+
+8 Faults
+========
+
+Two planted faults in ``tests/faults/`` change the layout and the schematic together, and ``signoff run`` applies each to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Fault
+     - Check that must fail
+     - Result
+   * - Inputs swapped
+     - ``logic``
+     - caught, ``Y`` stays at 1.19 V after ``A`` = 0 and ``A_N`` = 1 at tt, where the model says 0
+   * - XMA narrowed by 10%
+     - ``rx_cml_offset``
+     - caught, mean ± 3σ from 1.29 mV to 23.14 mV
+
+9 Use in a block
+================
+
+``VBN`` must come from ``bias_ref`` or from another mirror of the same length, because the tail's width ratio holds only at equal length.
+The next stage sees an output that swings from VDD down to about VDD − 0.39 V at tt and VDD − 0.30 V at ss.
+The ``Liberty`` view times the cell with thresholds at 50% of that swing, and a block timer must use the cell's own thresholds.
