@@ -58,7 +58,7 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - The input capacitance limit becomes 25 fF and the offset limit stays ±15 mV, with the pair sized near 4/0.4 µm.
      - The rows ``rx_cml_offset`` (bench ``rx_cml_mc``, 60 samples at tt) and ``rx_cml_cin`` (bench ``rx_cml_ac``) in ``signoff run``, on a pair of 4.75/0.5 µm.
        The offset gives −12.10 mV to 11.53 mV at mean ± 3σ, and the input capacitance 15.96 fF at tt and 15.00 fF at ss, at 1 GHz.
-       At 3.8/0.4 µm a 60-sample run on the schematic gave −14.4 mV to 13.2 mV, too close to the limit, so the pair grew (``doc/rx_cml.rst``, section 3).
+       At 3.8/0.4 µm a 60-sample run on the schematic (ngspice, not kept) gave −14.4 mV to 13.2 mV, too close to the limit, so the pair grew (``doc/rx_cml.rst``, section 3).
        The fault ``rx_cml_input_narrowed`` narrows one input device by 10% and must fail the offset row.
        In ``signoff run`` it gave 1.29 mV to 23.14 mV at mean ± 3σ.
    * - 5

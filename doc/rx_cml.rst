@@ -95,7 +95,7 @@ The devices are listed below as in ``cells/rx_cml/rx_cml.spice``.
      - tail, one half in each NMOS band
 
 The pair is larger than the 4/0.4 µm that the Perivolt Design Review found for the offset row (finding 4).
-At 3.8/0.4 µm a schematic run of 60 samples gave mean ± 3σ from −14.4 mV to 13.2 mV, too close to ±15 mV, and the input capacitance left room for the larger pair.
+At 3.8/0.4 µm a run of 60 samples on the schematic (ngspice, not kept) gave mean ± 3σ from −14.4 mV to 13.2 mV, too close to ±15 mV, and the input capacitance left room for the larger pair.
 
 4 Layout
 ========

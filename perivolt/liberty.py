@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spice, waveform
-from .spice import ROOT, SimulationError
+from .spice import ROOT, Corner, SimulationError
 
 CONFIG    = ROOT / "signoff" / "perivolt.toml"
 CELL      = "rx_cml"
@@ -59,18 +59,6 @@ RAILS      = {"VDD": "P", "VSS": "G"}
 
 class LibertyError(SimulationError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name:    str
-    process: str
-    vdd:     float
-    temp:    float
-    res:     str = "typ"
-    cap:     str = "typ"
-    hbt:     str = "typ"
-    params:  dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)

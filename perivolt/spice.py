@@ -10,7 +10,7 @@ import re
 import shutil
 import subprocess
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -29,6 +29,10 @@ class Corner:
     process: str
     vdd:     float
     temp:    float
+    res:     str = "typ"
+    cap:     str = "typ"
+    hbt:     str = "typ"
+    params:  dict = field(default_factory=dict)
 
 
 # --- specification ------------------------------------------------------------

@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 import pytest
+from helpers import variant
 
 from perivolt import grid
 
@@ -13,16 +14,6 @@ from perivolt import grid
 @pytest.fixture
 def lef(cases):
     return [cases / "grid_slot.lef"]
-
-
-def variant(cases, tmp_path, name, *pairs):
-    text = (cases / name).read_text()
-    for old, new in pairs:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    path = tmp_path / name
-    path.write_text(text)
-    return path
 
 
 def failures(result, kind):

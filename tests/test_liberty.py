@@ -8,6 +8,7 @@ import shutil
 import subprocess
 
 import pytest
+from helpers import variant
 
 from perivolt import liberty, verilog, waveform
 from perivolt.waveform import Edge
@@ -37,16 +38,6 @@ def rows(cases):
 def waves(cases):
     read = waveform.read(cases / "liberty_waves.txt")
     return [value * 1e9 for value in read["time"]], read
-
-
-def variant(cases, tmp_path, name, *pairs):
-    text = (cases / name).read_text()
-    for old, new in pairs:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    path = tmp_path / name
-    path.write_text(text)
-    return path
 
 
 def outline(path, name="rx_cml", boundary=True):
