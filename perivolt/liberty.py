@@ -301,15 +301,6 @@ def header(corner: Corner) -> str:
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder: Path) -> None:
-    compiled = sorted((spice.models().parent / "osdi").glob("*.osdi"))
-    if not compiled:
-        raise LibertyError(f"no compiled models in {spice.models().parent / 'osdi'}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in compiled]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def ports(netlist: Path, name: str) -> list[str]:
     try:
         text = Path(netlist).read_text()
@@ -435,7 +426,7 @@ def simulate(text: str, folder: Path, names: list[str]) -> dict[str, float]:
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
-    spiceinit(folder)
+    spice.spiceinit(folder)
     return spice.run(text, folder, names)
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from . import resistor
 from .resistor import number
+from . import spice
 from .spice import ROOT, SimulationError, corners, models, run
 
 SCHEMATIC    = ROOT / "cells" / "bias_ref" / "bias_ref.spice"
@@ -114,14 +115,6 @@ def resistance(core: Core, corner_section: str, celsius: float) -> float:
 
 # --- device fit ---------------------------------------------------------------
 
-def spiceinit(folder: Path) -> None:
-    osdi = sorted((models().parent / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise SimulationError(f"no OSDI models in {models().parent / 'osdi'}")
-    lines = ["set num_threads=1", *(f"osdi '{path}'" for path in osdi)]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def gate_voltages(core: Core, corner, folder: Path, back_bias: float) -> dict[str, float]:
     body = f"""
 .lib {models() / 'cornerMOSlv.lib'} mos_{corner.process}
@@ -142,7 +135,7 @@ echo "high = $&v(g)"
 .end
 """
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    spice.spiceinit(folder)
     return run(f"* square-law fit at {corner.name}{body}", folder, ["low", "high", "bodied"])
 
 

@@ -97,6 +97,21 @@ def bench_body(path: Path) -> str:
 
 # --- running ------------------------------------------------------------------
 
+# Start-up file with the kit's compiled models and signoff's print settings;
+# the model folder on sourcepath lets a header name a library bare
+def spiceinit(folder: Path, sourcepath: bool = False) -> Path:
+    compiled = sorted((models().parent / "osdi").glob("*.osdi"))
+    if not compiled:
+        raise SimulationError(f"no compiled models in {models().parent / 'osdi'}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    if sourcepath:
+        lines.append(f"setcs sourcepath = ( $sourcepath {models()} )")
+    lines += [f"osdi {path}" for path in compiled]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
 def parse(text: str, names: list[str]) -> dict[str, float]:
     figures = {}
     for line in text.splitlines():

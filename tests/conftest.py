@@ -26,13 +26,7 @@ def cases():
 # Start-up file like signoff's, with the kit's model folder for a header's .lib
 @pytest.fixture
 def spice_init(monkeypatch, tmp_path):
-    compiled = sorted((spice.models().parent / "osdi").glob("*.osdi"))
-    assert compiled, "no compiled models in the kit"
-    init = tmp_path / "init"
-    init.mkdir()
-    lines = ["set num_threads=1", f"setcs sourcepath = ( $sourcepath {spice.models()} )"]
-    lines += [f"osdi {path}" for path in compiled]
-    (init / ".spiceinit").write_text("\n".join(lines) + "\n")
+    init = spice.spiceinit(tmp_path / "init", sourcepath=True)
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
     monkeypatch.setenv("OMP_NUM_THREADS", "1")

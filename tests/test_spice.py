@@ -87,3 +87,22 @@ def test_bench_without_netlist_fails(root, tmp_path):
     corner = spice.corners()["tt"]
     with pytest.raises(spice.SimulationError):
         spice.bench(root / "benches" / "esd_dn_sq_ac.sp", tmp_path / "absent.spice", corner, tmp_path, ["cin_ff"])
+
+
+# --- start-up file ------------------------------------------------------------
+
+def test_spiceinit_loads_every_compiled_model(tmp_path):
+    text = (spice.spiceinit(tmp_path / "init") / ".spiceinit").read_text()
+    compiled = sorted((spice.models().parent / "osdi").glob("*.osdi"))
+    assert compiled and all(f"osdi {path}" in text for path in compiled)
+    assert "set num_threads=1" in text
+    assert "sourcepath" not in text
+
+
+def test_spiceinit_without_compiled_models_fails(monkeypatch, tmp_path):
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    (models / "cornerDIO.lib").write_text("* no models\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SimulationError):
+        spice.spiceinit(tmp_path / "init")
