@@ -104,23 +104,36 @@ def mosfet(statement: Statement) -> list[str] | None:
     return nodes
 
 
+# A node on the net: the net itself or, in a netlist extracted with
+# resistance, one of its pieces NET__something joined to it by wire resistors
+def on_net(node: str, net: str) -> bool:
+    node, net = node.lower(), net.lower()
+    return node == net or node.startswith(net + "__")
+
+
 # Token index of the diode's end on the net, or 0. Extraction lists source
-# and drain in either order, so take whichever of them is on the net.
+# and drain in either order, so take whichever of them is on the net; with
+# resistance the gate and the end may sit on different pieces of it.
 def diode_terminal(nodes: list[str], net: str) -> int:
-    drain, gate, source = (node.lower() for node in nodes[:3])
-    wanted = net.lower()
-    if gate != wanted or (drain == wanted) == (source == wanted):
+    drain, gate, source = nodes[:3]
+    if not on_net(gate, net) or on_net(drain, net) == on_net(source, net):
         return 0
-    return 1 if drain == wanted else 3
+    return 1 if on_net(drain, net) else 3
+
+
+# A name not yet in the cell, taken at once
+def fresh(words: set[str], name: str) -> str:
+    found = name
+    suffix = 1
+    while found.lower() in words:
+        suffix += 1
+        found = f"{name}_{suffix}"
+    words.add(found.lower())
+    return found
 
 
 def inner_net(words: set[str], net: str) -> str:
-    name = f"probe_{net}"
-    suffix = 1
-    while name.lower() in words:
-        suffix += 1
-        name = f"probe_{net}_{suffix}"
-    return name
+    return fresh(words, f"probe_{net}")
 
 
 def probe(text: str, cell: str, net: str) -> str:
@@ -148,19 +161,47 @@ def probe(text: str, cell: str, net: str) -> str:
                 if terminal:
                     devices.append((statement, terminal))
     if not devices:
-        raise ProbeError(f"no sg13_lv MOSFET in {cell} is a diode on {net}")
+        raise ProbeError(f"no sg13_lv MOSFET in {cell} is a diode on {net} or its pieces {net}__*")
     if SOURCE.lower() in words:
         raise ProbeError(f"{cell} already holds an instance {SOURCE}")
 
-    # Diode ends onto the inner net
-    inner = inner_net(words, net)
-    first, terminal = devices[0]
-    spelled = first.tokens[terminal][3]
+    # Diode ends by the node they sit on, in the order first met
+    ends: dict[str, tuple[str, list[tuple[int, int, int]]]] = {}
     for statement, terminal in devices:
-        number, start, end, _ = statement.tokens[terminal]
-        lines[number] = lines[number][:start] + inner + lines[number][end:]
+        number, start, end, node = statement.tokens[terminal]
+        ends.setdefault(node.lower(), (node, []))[1].append((number, start, end))
+
+    # One node: its diode ends onto one inner net, Vprobe between them.
+    # Several pieces: each piece's ends onto an inner net of their own
+    # through a zero-volt source, so the wire network keeps its shape. A B
+    # source drives their sum from ground through Vprobe back to ground, so
+    # i(Vprobe) is the diode's current, positive into the ends, as above
+    added = []
+    if len(ends) == 1:
+        node, places = next(iter(ends.values()))
+        inner = inner_net(words, net)
+        moved = [(places, inner)]
+        added.append(f"{SOURCE} {node} {inner} 0")
+    else:
+        moved = []
+        sources = []
+        for node, places in ends.values():
+            inner = fresh(words, f"probe_{node}")
+            source = fresh(words, f"{SOURCE}_{node}")
+            moved.append((places, inner))
+            sources.append(source)
+            added.append(f"{source} {node} {inner} 0")
+        total = fresh(words, f"probe_{net}_sum")
+        adder = fresh(words, "Bprobe")
+        added.append(f"{adder} 0 {total} I = " + " + ".join(f"i({source})" for source in sources))
+        added.append(f"{SOURCE} {total} 0 0")
+
+    # One end a statement, so no line holds two
+    for places, inner in moved:
+        for number, start, end in places:
+            lines[number] = lines[number][:start] + inner + lines[number][end:]
     ending = lines[closed][len(lines[closed].rstrip("\r\n")):] or "\n"
-    lines.insert(closed, f"{SOURCE} {spelled} {inner} 0{ending}")
+    lines[closed:closed] = [line + ending for line in added]
     return "".join(lines)
 
 
