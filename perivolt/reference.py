@@ -8,7 +8,7 @@ import argparse
 import math
 import re
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import resistor
@@ -18,7 +18,6 @@ from .spice import ROOT, SimulationError, corners, models, run
 
 SCHEMATIC    = ROOT / "cells" / "bias_ref" / "bias_ref.spice"
 NMOS         = "sg13_lv_nmos"
-RESISTOR     = "rsil"
 DIODE_NET    = "VBN"
 GROUND       = "VSS"
 
@@ -29,21 +28,34 @@ FIT_HIGH     = 70e-6
 
 
 @dataclass(frozen=True)
+class Strip:
+    model:  str
+    width:  float
+    length: float
+
+
+@dataclass(frozen=True)
+class Part:
+    model:   str
+    width:   float
+    lengths: tuple[float, ...]
+
+
+@dataclass(frozen=True)
 class Core:
-    width:         float
-    length:        float
-    fingers:       int
-    ratio:         float
-    strip_width:   float
-    strip_lengths: tuple[float, ...]
+    width:   float
+    length:  float
+    fingers: int
+    ratio:   float
+    chain:   tuple[Strip, ...]
 
+    # Strips of each model, in the order the chain first meets it
     @property
-    def strips(self) -> int:
-        return len(self.strip_lengths)
-
-    @property
-    def body_length(self) -> float:
-        return sum(self.strip_lengths)
+    def parts(self) -> tuple[Part, ...]:
+        names = dict.fromkeys(piece.model for piece in self.chain)
+        return tuple(Part(name, next(piece.width for piece in self.chain if piece.model == name),
+                          tuple(piece.length for piece in self.chain if piece.model == name))
+                     for name in names)
 
 
 @dataclass(frozen=True)
@@ -79,38 +91,56 @@ def read_core(path: Path = SCHEMATIC) -> Core:
     except OSError as error:
         raise SimulationError(f"{path}: {error}") from error
     devices = instances(text)
-    mos = [(nodes, params) for nodes, model, params in devices if model == NMOS and len(nodes) == 4]
-    diodes = [params for nodes, params in mos if nodes[0] == nodes[1] == DIODE_NET and nodes[2] == GROUND]
-    pairs = [(nodes, params) for nodes, params in mos if nodes[1] == DIODE_NET and nodes[2] != GROUND]
+    mos = [index for index, (nodes, model, _) in enumerate(devices) if model == NMOS and len(nodes) == 4]
+    diodes = [index for index in mos if devices[index][0][:3] == [DIODE_NET, DIODE_NET, GROUND]]
+    pairs = [index for index in mos if devices[index][0][1] == DIODE_NET and devices[index][0][2] != GROUND]
     if len(diodes) != 1 or len(pairs) != 1:
         raise SimulationError(f"{path}: expected one {DIODE_NET} diode and one degenerated device, "
                               f"found {len(diodes)} and {len(pairs)}")
-    diode, (pair_nodes, pair) = diodes[0], pairs[0]
+    (_, _, diode), (pair_nodes, _, pair) = devices[diodes[0]], devices[pairs[0]]
+    if not {"w", "l"} <= diode.keys() & pair.keys():
+        raise SimulationError(f"{path}: the diode or the degenerated device lacks w or l")
     if not math.isclose(diode["l"], pair["l"], rel_tol=1e-6):
         raise SimulationError(f"{path}: the diode and the degenerated device differ in length")
 
-    # Walk the resistor chain from the degenerated source to ground
-    unused = [(nodes[:2], params) for nodes, model, params in devices if model == RESISTOR]
-    node, lengths, widths = pair_nodes[2], [], set()
+    # Walk the chain from the degenerated source to ground, one device at each node
+    start = pair_nodes[2]
+    node, used, chain = start, {pairs[0]}, []
     while node != GROUND:
-        touching = [strip for strip in unused if node in strip[0]]
-        if len(touching) != 1:
-            raise SimulationError(f"{path}: the {RESISTOR} chain from {pair_nodes[2]} does not reach {GROUND} in one line")
-        ends, params = touching[0]
-        unused.remove(touching[0])
-        lengths.append(params["l"])
-        widths.add(round(params["w"], 12))
-        node = ends[1] if ends[0] == node else ends[0]
-    if len(widths) != 1:
-        raise SimulationError(f"{path}: the {RESISTOR} strips differ in width")
-    return Core(diode["w"], diode["l"], int(diode.get("ng", 1)), pair["w"] / diode["w"],
-                widths.pop(), tuple(lengths))
+        touching = [index for index, (nodes, _, _) in enumerate(devices) if index not in used and node in nodes]
+        if not touching:
+            raise SimulationError(f"{path}: the chain from {start} stops open at {node}")
+        if len(touching) > 1:
+            raise SimulationError(f"{path}: the chain from {start} branches at {node}")
+        used.add(touching[0])
+        nodes, model, params = devices[touching[0]]
+        chain.append(read_strip(path, nodes, model, params, node))
+        node = nodes[1] if nodes[0] == node else nodes[0]
+
+    # One width for the strips of each model
+    for model in {piece.model for piece in chain}:
+        if len({round(piece.width, 12) for piece in chain if piece.model == model}) != 1:
+            raise SimulationError(f"{path}: the {model} strips differ in width")
+    return Core(diode["w"], diode["l"], int(diode.get("ng", 1)), pair["w"] / diode["w"], tuple(chain))
+
+
+def read_strip(path: Path, nodes: list[str], model: str, params: dict[str, float], node: str) -> Strip:
+    if len(nodes) != 3 or node not in nodes[:2] or nodes[0] == nodes[1]:
+        raise SimulationError(f"{path}: {model} at {node} is not a resistor strip in series")
+    if "w" not in params or "l" not in params:
+        raise SimulationError(f"{path}: {model} strip at {node} lacks w or l")
+    try:
+        resistor.card(model)
+    except SimulationError as error:
+        raise SimulationError(f"{path}: {model} in the chain has no kit card: {error}") from error
+    return Strip(model, params["w"], params["l"])
 
 
 # --- resistor -------------------------------------------------------------------
 
 def resistance(core: Core, corner_section: str, celsius: float) -> float:
-    return resistor.series(RESISTOR, core.strip_width, list(core.strip_lengths), corner_section, celsius)
+    return sum(resistor.series(part.model, part.width, list(part.lengths), corner_section, celsius)
+               for part in core.parts)
 
 
 # --- device fit ---------------------------------------------------------------
@@ -178,12 +208,16 @@ def agrees(hand: float, simulated: float, tolerance: float = 0.20) -> bool:
 def main() -> None:
     parser = argparse.ArgumentParser(description="hand figure of the bias_ref current")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="temperature in C, in place of the corner's")
     parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
     args = parser.parse_args()
     corner = corners()[args.corner]
+    if args.temp is not None:
+        corner = replace(corner, temp=args.temp)
     core = read_core(args.schematic)
     with tempfile.TemporaryDirectory(prefix="reference.") as folder:
         figure = hand_figure(core, corner, Path(folder))
+    print(f"temp_c         = {corner.temp:g}")
     print(f"beta_ua_per_v2 = {figure.beta * 1e6:.2f}")
     print(f"threshold_v    = {figure.threshold:.4f}")
     print(f"body_factor    = {figure.body:.4f}")

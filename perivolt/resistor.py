@@ -35,7 +35,7 @@ def sheet_resistance(model: str, corner_section: str) -> float:
     path = models() / "cornerRES.lib"
     text = path.read_text(errors="replace")
     match = re.search(rf"(?ims)^\.lib\s+{corner_section}\s*$(.*?)^\.endl", text)
-    value = match and re.search(rf"rsh_{model}\s*=\s*(\S+)", match[1])
+    value = match and re.search(rf"rsh_{re.escape(model)}\s*=\s*(\S+)", match[1])
     if not value:
         raise SimulationError(f"{path}: no rsh_{model} in {corner_section}")
     return number(value[1])
@@ -46,10 +46,12 @@ def sheet_resistance(model: str, corner_section: str) -> float:
 def card(model: str) -> dict[str, float]:
     path = models() / "resistors_mod.lib"
     text = path.read_text(errors="replace")
-    match = re.search(rf"(?ims)^\.subckt\s+{model}\b(.*?)^\.ends", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(model)}\s(.*?)^\.ends", text)
+    if not match:
+        raise SimulationError(f"{path}: no subcircuit {model}")
     patterns = {"widening": r"weff\s*=\s*w\s*\+\s*(\S+)", "head": r"rzspec\s*=\s*(\S+)",
                 "tc1": r"\btc1\s*=\s*(\S+)", "tc2": r"\btc2\s*=\s*(\S+)", "tc1rc": r"\btc1rc\s*=\s*(\S+)"}
-    found = {key: match and re.search(pattern, match[1]) for key, pattern in patterns.items()}
+    found = {key: re.search(pattern, match[1]) for key, pattern in patterns.items()}
     if not all(found.values()):
         raise SimulationError(f"{path}: {model} card lacks " + ", ".join(key for key, value in found.items() if not value))
     values = {key: number(value[1]) for key, value in found.items()}

@@ -3,23 +3,38 @@
 # ---------------------------------------------------------------------------
 
 import math
+from dataclasses import replace
 
 import pytest
 
+from helpers import variant
 from perivolt import probe, reference, spice
 
 
 # --- schematic ----------------------------------------------------------------
 
+# Sizes drawn in the cell's schematic
 def test_core_reads_the_schematic():
     core = reference.read_core()
     assert core.width == pytest.approx(7.6e-6)
     assert core.length == pytest.approx(2e-6)
     assert core.fingers == 8
     assert core.ratio == pytest.approx(4.0)
-    assert core.strip_width == pytest.approx(0.5e-6)
-    assert core.strips >= 1
-    assert core.body_length == pytest.approx(169.51e-6, rel=1e-4)
+    assert [part.model for part in core.parts] == ["rsil"]
+    assert core.parts[0].width == pytest.approx(0.5e-6)
+    assert sum(core.parts[0].lengths) == pytest.approx(169.51e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("name, parts", [
+    ("reference_mixed_models.spice", [("rsil", 0.5e-6, [95e-6, 92e-6, 16e-6]), ("rppd", 1e-6, [0.9e-6])]),
+    ("reference_rppd_alone.spice",   [("rppd", 1e-6, [6e-6, 5.5e-6])]),
+])
+def test_core_reads_each_model_of_the_chain(cases, name, parts):
+    core = reference.read_core(cases / name)
+    assert [part.model for part in core.parts] == [model for model, _, _ in parts]
+    for part, (_, width, lengths) in zip(core.parts, parts):
+        assert part.width == pytest.approx(width)
+        assert list(part.lengths) == pytest.approx(lengths)
 
 
 @pytest.mark.parametrize("name", [
@@ -27,6 +42,10 @@ def test_core_reads_the_schematic():
     "reference_open_chain.spice",
     "reference_mixed_widths.spice",
     "reference_garbled.spice",
+    "reference_unknown_model.spice",
+    "reference_open_rppd.spice",
+    "reference_branch.spice",
+    "reference_off_ground.spice",
     "absent.spice",
 ])
 def test_core_refuses_a_broken_schematic(cases, name):
@@ -36,14 +55,29 @@ def test_core_refuses_a_broken_schematic(cases, name):
 
 # --- resistor card ------------------------------------------------------------
 
-@pytest.mark.parametrize("section, sheet, celsius", [("res_typ", 7.0, 25.0), ("res_wcs", 7.98, 125.0)])
-def test_resistance_against_card_values(section, sheet, celsius):
-    core = reference.read_core()
+# Kit card numbers: sheet ohms by section, width growth and head in um,
+# body and head temperature coefficients about 27 C
+CARDS = {
+    "rsil": {"sheet": {"res_typ": 7.0, "res_wcs": 7.98, "res_bcs": 6.02}, "widening": 0.01, "head": 4.5,
+             "body": (3100e-6, 0.3e-6), "heads": (3100e-6, 0.3e-6)},
+    "rppd": {"sheet": {"res_typ": 260.0, "res_wcs": 286.0, "res_bcs": 234.0}, "widening": 0.006, "head": 35.0,
+             "body": (170e-6, 0.4e-6), "heads": (-950e-6, 0.0)},
+}
+
+
+@pytest.mark.parametrize("name", [None, "reference_mixed_models.spice", "reference_rppd_alone.spice"])
+@pytest.mark.parametrize("section, celsius", [("res_typ", 25.0), ("res_wcs", 125.0), ("res_bcs", -40.0)])
+def test_resistance_against_card_values(cases, name, section, celsius):
+    core = reference.read_core(cases / name) if name else reference.read_core()
     rise = celsius - 27.0
-    width = core.strip_width * 1e6
-    body = sheet * core.body_length * 1e6 / (width + 0.01)
-    heads = 2 * core.strips * 4.5 / width
-    expected = (body + heads) * (1 + 3100e-6 * rise + 0.3e-6 * rise ** 2)
+    expected = 0.0
+    for strip in core.chain:
+        card = CARDS[strip.model]
+        width, length = strip.width * 1e6, strip.length * 1e6
+        body = card["sheet"][section] * length / (width + card["widening"])
+        heads = 2 * card["head"] / width
+        expected += body * (1 + card["body"][0] * rise + card["body"][1] * rise ** 2)
+        expected += heads * (1 + card["heads"][0] * rise + card["heads"][1] * rise ** 2)
     assert reference.resistance(core, section, celsius) == pytest.approx(expected, rel=1e-9)
 
 
@@ -83,16 +117,20 @@ def test_hand_figure_at_tt(tmp_path):
 
 # Simulate the extracted cell through the bench's own probe, then compare
 @pytest.fixture
-def extracted_run(spice_init, monkeypatch, root, cases, tmp_path):
+def extracted_run(spice_init, monkeypatch, root, tmp_path):
     netlist = root / "build" / "extracted" / "bias_ref.spice"
     assert netlist.is_file(), f"{netlist} is missing; run make extract"
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "reference_header.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    return monkeypatch
 
 
-def test_hand_figure_agrees_with_the_extracted_cell(extracted_run, capsys, tmp_path):
+@pytest.mark.parametrize("celsius", [-40, 25, 125])
+def test_hand_figure_agrees_with_the_extracted_cell(extracted_run, cases, capsys, tmp_path, celsius):
+    header = variant(cases, tmp_path, "reference_header.spice", (".temp 25", f".temp {celsius}"))
+    extracted_run.setenv("SIGNOFF_HEADER", str(header))
     assert probe.main(["--cell", "bias_ref", "--net", "VBN", "benches/bias_ref_dc.sp"]) == 0
     simulated = spice.parse(capsys.readouterr().out, ["iref_ua"])["iref_ua"]
-    figure = reference.hand_figure(reference.read_core(), spice.corners()["tt"], tmp_path / "hand")
+    corner = replace(spice.corners()["tt"], temp=float(celsius))
+    figure = reference.hand_figure(reference.read_core(), corner, tmp_path / "hand")
     assert reference.agrees(figure.current * 1e6, simulated), (figure.current * 1e6, simulated)

@@ -1,0 +1,28 @@
+* ---------------------------------------------------------------------------
+* reference_rppd_alone.spice: bias_ref schematic with an rppd chain alone
+* ---------------------------------------------------------------------------
+
+*.PININFO VBN:O IOUT:O VDD:P VSS:G
+.subckt bias_ref VBN IOUT VDD VSS
+
+* PMOS mirror, 1:1
+XMP1 VBN PG  VDD VDD sg13_lv_pmos w=24u l=2.4u ng=24
+XMP2 PG  PG  VDD VDD sg13_lv_pmos w=24u l=2.4u ng=24
+
+* NMOS pair, M2 four times M1, VBN diode on M1
+XM1  VBN VBN VSS VSS sg13_lv_nmos w=7.6u  l=3.5u ng=8
+XM2  PG  VBN S   VSS sg13_lv_nmos w=30.4u l=3.5u ng=32
+
+* Source chain, two rppd strips
+XR1  S   R1  VDD rppd w=1u l=6u
+XR2  R1  VSS VDD rppd w=1u l=5.5u
+
+* Mirror output, a copy of M1
+XM5  IOUT VBN VSS VSS sg13_lv_nmos w=7.6u l=3.5u ng=8
+
+* Start-up: X stays high until VBN turns MS2 on
+XMS1 X   VSS VDD VDD sg13_lv_pmos w=0.3u  l=4u
+XMS2 X   VBN VSS VSS sg13_lv_nmos w=0.95u l=1u
+XMS3 PG  X   VBN VSS sg13_lv_nmos w=0.95u l=1u
+
+.ends bias_ref
