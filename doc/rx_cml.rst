@@ -66,7 +66,7 @@ The P half holds ``A`` and ``Y_N`` below the VDD rail, and the N half holds ``A_
 =========
 
 The pair steers the tail current into one load or the other.
-The tail is two copies of the ``bias_ref`` diode M1 at its length of 2 µm, so it carries twice the reference current.
+The tail is two copies of the ``bias_ref`` diode M1 at its length of 3.5 µm, so it carries twice the reference current.
 The devices are listed below as in ``cells/rx_cml/rx_cml.spice``.
 
 .. list-table::
@@ -91,7 +91,7 @@ The devices are listed below as in ``cells/rx_cml/rx_cml.spice``.
    * - XMTA, XMTB
      - ``sg13_lv_nmos``
      - 7.6, 8 fingers each
-     - 2.0
+     - 3.5
      - tail, one half in each NMOS band
 
 The pair is larger than the 4/0.4 µm that the Perivolt Design Review found for the offset row (finding 4).
@@ -100,7 +100,7 @@ At 3.8/0.4 µm a run of 60 samples on the schematic (ngspice, not kept) gave mea
 4 Layout
 ========
 
-The cell is 57 sites wide, 27.36 µm × 7.56 µm, or 206.8 µm².
+The cell is 82 sites wide, 39.36 µm × 7.56 µm, or 297.6 µm².
 The lower half holds, from the left, a dummy, XMA, a dummy, the tail half XMTA and the load XRA, and the upper half is its mirror image about the VDD rail.
 Each side of the pair has an all-VSS dummy of the pair's length, so both pair devices see the same neighbours.
 The outputs, the tail and the inputs run on Metal2 buses on the P tracks and their mirrors.

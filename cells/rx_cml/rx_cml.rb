@@ -16,13 +16,13 @@ module Perivolt
     include Perivolt::Rows
     extend Perivolt::Rows
 
-    SITES = 57
+    SITES = 82
 
     # --- devices (um) -------------------------------------------------------
 
     PAIR_LENGTH  = 0.5    # XMA, XMB and their dummies
     PAIR_FINGERS = 5
-    TAIL_LENGTH  = 2.0    # XMTA, XMTB
+    TAIL_LENGTH  = 3.5    # XMTA, XMTB
     TAIL_FINGERS = 8
     LOAD_WIDTH   = 1.0    # XRA, XRB
     LOAD_LENGTH  = 14.0

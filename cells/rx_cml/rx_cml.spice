@@ -14,7 +14,7 @@ XRA  VDD Y_N VDD rppd w=1u l=14u
 XRB  VDD Y   VDD rppd w=1u l=14u
 
 * Tail, two copies of the bias_ref diode at its length, half in each band
-XMTA TAIL VBN VSS VSS sg13_lv_nmos w=7.6u l=2u ng=8
-XMTB TAIL VBN VSS VSS sg13_lv_nmos w=7.6u l=2u ng=8
+XMTA TAIL VBN VSS VSS sg13_lv_nmos w=7.6u l=3.5u ng=8
+XMTB TAIL VBN VSS VSS sg13_lv_nmos w=7.6u l=3.5u ng=8
 
 .ends rx_cml
