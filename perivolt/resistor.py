@@ -42,7 +42,8 @@ def sheet_resistance(model: str, corner_section: str) -> float:
 
 
 # Width growth and head resistance from the subcircuit, temperature
-# coefficients of body and heads from its model; tc2rc defaults to 0
+# coefficients of body and heads from its model; tc2rc defaults to 0.
+# The model's xw (in um) widens the body once more on top of weff.
 def card(model: str) -> dict[str, float]:
     path = models() / "resistors_mod.lib"
     text = path.read_text(errors="replace")
@@ -50,11 +51,13 @@ def card(model: str) -> dict[str, float]:
     if not match:
         raise SimulationError(f"{path}: no subcircuit {model}")
     patterns = {"widening": r"weff\s*=\s*w\s*\+\s*(\S+)", "head": r"rzspec\s*=\s*(\S+)",
-                "tc1": r"\btc1\s*=\s*(\S+)", "tc2": r"\btc2\s*=\s*(\S+)", "tc1rc": r"\btc1rc\s*=\s*(\S+)"}
+                "tc1": r"\btc1\s*=\s*(\S+)", "tc2": r"\btc2\s*=\s*(\S+)", "tc1rc": r"\btc1rc\s*=\s*(\S+)",
+                "model_widening": r"\bxw\s*=\s*(\S+)"}
     found = {key: re.search(pattern, match[1]) for key, pattern in patterns.items()}
     if not all(found.values()):
         raise SimulationError(f"{path}: {model} card lacks " + ", ".join(key for key, value in found.items() if not value))
     values = {key: number(value[1]) for key, value in found.items()}
+    values["model_widening"] *= 1e-6
     extra = re.search(r"\btc2rc\s*=\s*(\S+)", match[1])
     values["tc2rc"] = number(extra[1]) if extra else 0.0
     return values
@@ -69,7 +72,7 @@ def series(model: str, width: float, lengths: list[float], corner_section: str, 
         raise SimulationError(f"no {model} strips to add up")
     values = card(model)
     rise = celsius - CARD_NOMINAL
-    body = sheet_resistance(model, corner_section) * sum(lengths) / (width + values["widening"])
+    body = sheet_resistance(model, corner_section) * sum(lengths) / (width + values["widening"] + values["model_widening"])
     heads = 2 * len(lengths) * values["head"] / width
     return (body * (1 + values["tc1"] * rise + values["tc2"] * rise ** 2)
             + heads * (1 + values["tc1rc"] * rise + values["tc2rc"] * rise ** 2))

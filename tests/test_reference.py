@@ -55,12 +55,13 @@ def test_core_refuses_a_broken_schematic(cases, name):
 
 # --- resistor card ------------------------------------------------------------
 
-# Kit card numbers: sheet ohms by section, width growth and head in um,
-# body and head temperature coefficients about 27 C
+# Kit card numbers: sheet ohms by section, width growth of the subcircuit
+# and of the model and head in um, body and head temperature coefficients
+# about 27 C
 CARDS = {
-    "rsil": {"sheet": {"res_typ": 7.0, "res_wcs": 7.98, "res_bcs": 6.02}, "widening": 0.01, "head": 4.5,
+    "rsil": {"sheet": {"res_typ": 7.0, "res_wcs": 7.98, "res_bcs": 6.02}, "widening": 0.01 + 0.01, "head": 4.5,
              "body": (3100e-6, 0.3e-6), "heads": (3100e-6, 0.3e-6)},
-    "rppd": {"sheet": {"res_typ": 260.0, "res_wcs": 286.0, "res_bcs": 234.0}, "widening": 0.006, "head": 35.0,
+    "rppd": {"sheet": {"res_typ": 260.0, "res_wcs": 286.0, "res_bcs": 234.0}, "widening": 0.006 + 0.006, "head": 35.0,
              "body": (170e-6, 0.4e-6), "heads": (-950e-6, 0.0)},
 }
 

@@ -16,7 +16,7 @@ def test_stage_reads_the_schematic():
     assert stage.load_width == pytest.approx(1e-6)
     assert stage.load_length == pytest.approx(14e-6)
     assert stage.tail_width == pytest.approx(15.2e-6)
-    assert stage.tail_length == pytest.approx(2e-6)
+    assert stage.tail_length == pytest.approx(3.5e-6)
 
 
 @pytest.mark.parametrize("name", [
@@ -33,8 +33,20 @@ def test_stage_refuses_a_broken_schematic(cases, name):
 # --- resistor card ------------------------------------------------------------
 
 def test_rppd_at_the_card_temperature():
-    expected = 260.0 * 14.0 / 1.006 + 2 * 35.0 / 1.0
+    expected = 260.0 * 14.0 / 1.012 + 2 * 35.0 / 1.0
     assert resistor.series("rppd", 1e-6, [14e-6], "res_typ", 27.0) == pytest.approx(expected, rel=1e-9)
+
+
+# The card's formula against ngspice on one strip of each card
+@pytest.mark.parametrize("model, width, length, name", [
+    ("rsil", 0.5e-6, 95e-6, "rsil_ohm"),
+    ("rppd", 1e-6,   14e-6, "rppd_ohm"),
+    ("rppd", 1e-6,   0.9e-6, "short_ohm"),
+])
+def test_series_against_ngspice(spice_init, cases, tmp_path, model, width, length, name):
+    text = (cases / "resistor_strips.sp").read_text()
+    simulated = spice.run(text, tmp_path / "run", [name])[name]
+    assert resistor.series(model, width, [length], "res_typ", 27.0) == pytest.approx(simulated, rel=1e-3)
 
 
 @pytest.mark.parametrize("width, lengths", [(1e-6, []), (0.0, [14e-6]), (1e-6, [-1e-6])])
