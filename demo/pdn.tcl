@@ -21,6 +21,7 @@ set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 set stripe_offset $::env(PERIVOLT_STRIPE_OFFSET)
 set stripe_pitch  $::env(PERIVOLT_STRIPE_PITCH)
 set stripe_width  $::env(PERIVOLT_STRIPE_WIDTH)
+set cross_pitch   $::env(PERIVOLT_CROSS_PITCH)
 
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
 add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
@@ -29,7 +30,7 @@ add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset 
   -extend_to_core_ring
 add_pdn_stripe -grid {grid} -layer {TopMetal1} -width $stripe_width -pitch $stripe_pitch \
   -offset $stripe_offset -extend_to_core_ring
-add_pdn_stripe -grid {grid} -layer {TopMetal2} -width $stripe_width -pitch $stripe_pitch \
+add_pdn_stripe -grid {grid} -layer {TopMetal2} -width $stripe_width -pitch $cross_pitch \
   -offset $stripe_offset -extend_to_core_ring
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
 add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
