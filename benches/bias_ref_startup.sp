@@ -6,7 +6,7 @@ Xdut VBN IOUT VDD 0 bias_ref
 Vvdd VDD  0 {vdd}
 
 * IOUT at about the VBN voltage at tt, so M1 and M5 see the same drain voltage
-Vout IOUT 0 0.53
+Vout IOUT 0 0.61
 
 * Zero-current state, held for the initial point only and released at t = 0.
 * The resistor's inner nodes follow S to 0 with no current in the chain.

@@ -7,7 +7,7 @@
 * Bias from bias_ref on its own supply, loaded as in the demonstrator
 Xbias VBN IOUT VDDB 0 bias_ref
 Vbias VDDB 0 {vdd}
-Viout IOUT 0 0.53
+Viout IOUT 0 0.61
 Xload B B_N Z Z_N VBN VDDB 0 rx_cml
 Vb    B   0 {vt}
 Vbn   B_N 0 {vt}

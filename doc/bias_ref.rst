@@ -49,8 +49,8 @@ The pins follow the template.
 =========
 
 M1 is diode-connected and sets ``VBN``.
-M2 is four times as wide as M1, shares its gate and has the ``rsil`` resistor in its source.
-The PMOS mirror MP1 and MP2 forces equal currents in both branches, so the resistor carries the difference of the two gate voltages.
+M2 is four times as wide as M1, shares its gate and has the source resistor R in its source.
+The PMOS mirror MP1 and MP2 forces equal currents in both branches, so R carries the difference of the two gate voltages.
 In the square law this gives the design equation
 
 .. math::
@@ -59,14 +59,16 @@ In the square law this gives the design equation
 
 with K = 4, β₁ the transconductance factor of M1 and η the threshold rise of M2 per volt on its source.
 
-The mobility falls with temperature, which raises the current of such a core.
-With ``rppd`` the current rose about twofold from −40 °C to 125 °C (Perivolt Design Review, finding 23).
-Salicided poly (``rsil``, 3100 ppm/K) rises fast enough to cancel it.
+The mobility falls with temperature, which raises the current, and R rises with temperature, which lowers it twice over.
+R is two ``rsil`` strips (3100 ppm/K) in series with a short ``rppd`` (170 ppm/K in its body, −950 ppm/K in its heads).
+The ``rppd`` takes about a tenth of R and lowers its temperature coefficient, which sets the slope of the current (section 6).
 
 The start-up circuit holds node X high while ``VBN`` is low, and MS3 then pulls the PMOS gates down and feeds M1.
 Once ``VBN`` rises, MS2 pulls X low and MS3 turns off.
 MS1 is a weak pull-up.
-At tt the supply current is 3.0 µA more than twice the reference current, which bounds what the start-up circuit draws while the reference runs.
+
+The channel lengths are set by mismatch (section 7) and the PMOS width by headroom.
+MP1 and MP2 have a width-to-length ratio of 10, which keeps the PMOS gate node PG high enough at ss and 1.08 V for M2 to stay in saturation (section 11).
 
 The devices are listed below as in ``cells/bias_ref/bias_ref.spice``.
 
@@ -82,28 +84,33 @@ The devices are listed below as in ``cells/bias_ref/bias_ref.spice``.
    * - M1
      - ``sg13_lv_nmos``
      - 7.6, 8 fingers
-     - 2.0
+     - 3.5
      - reference diode, drives ``VBN``
    * - M2
      - ``sg13_lv_nmos``
      - 30.4, 32 fingers
-     - 2.0
+     - 3.5
      - degenerated device, K = 4
    * - M5
      - ``sg13_lv_nmos``
      - 7.6, 8 fingers
-     - 2.0
+     - 3.5
      - mirror output ``IOUT``
    * - MP1, MP2
      - ``sg13_lv_pmos``
-     - 10, 10 fingers each
-     - 1.5
+     - 20, 20 fingers each
+     - 2.0
      - 1:1 PMOS mirror
-   * - R1 to R4
+   * - R1, R2
      - ``rsil``
      - 0.5
-     - 169.51 in all
-     - four strips in series, 2384 Ω at tt and 25 °C
+     - 102.4 and 100.9
+     - two strips in series
+   * - R3
+     - ``rppd``
+     - 1.0
+     - 0.9
+     - end of the chain, on VSS
    * - MS1
      - ``sg13_lv_pmos``
      - 0.3
@@ -118,13 +125,14 @@ The devices are listed below as in ``cells/bias_ref/bias_ref.spice``.
 4 Layout
 ========
 
-The cell is 139 sites wide, 66.72 µm × 7.56 µm, or 504.4 µm².
+The cell is 222 sites wide, 106.56 µm × 7.56 µm, or 805.6 µm².
 The NMOS devices sit in both NMOS bands with 0.95 µm fingers, their gates from 0.48 µm to 1.43 µm from the rail.
 M1 and M5 are interleaved in common centroid as two-finger units (M1 M5 M5 M1 M1 M5 M5 M1) in the lower band, with an all-VSS dummy at each end.
-Six fingers of M2 follow them, and the other 26 fill the upper band beside a further dummy.
+Six fingers of M2 and the start-up devices MS3 and MS2 follow them, and the other 26 fingers of M2 fill the upper band beside a further dummy.
 The dummies carry Activ tabs out to 0.40 µm from the rail, so the kit's DRC and the abutment check see NMOS Activ at both band edges.
-MP1 and MP2 are interleaved in the lower half of the NWell band, and the ``rsil`` strips fill the rest of it.
-The width is set by the ``rsil`` length, because the strips keep clear of the buried N layer that the kit's DRC deck derives under the NWell band (``doc/template.rst``, section 5).
+MP1 and MP2 are interleaved as two-finger units (MP1 MP2 MP2 MP1, five times) along the lower half of the NWell band, with the ``rppd`` at its left end and MS1 at its right end.
+The two ``rsil`` strips fill the upper half.
+The width is set by M2 in the upper band, and the PMOS pair in the lower half of the NWell band needs nearly the same.
 
 The wiring uses Metal1 and Metal2, and Metal3 only for ``VBN``.
 The cell crosses the VDD rail band four times, as the table below lists.
@@ -141,23 +149,23 @@ The cell crosses the VDD rail band four times, as the table below lists.
      - x = 1.61 µm
    * - ``VBN``
      - Metal2, 0.20 µm wide
-     - x = 8.87 µm
+     - x = 9.61 µm
    * - S
      - Metal2, 0.20 µm wide
-     - x = 59.36 µm
+     - x = 91.60 µm
    * - PG
      - Metal2, 0.20 µm wide
-     - x = 65.50 µm
+     - x = 102.36 µm
 
 A block must keep TopMetal1 power stripes off the cell, because the grid's via stacks on the VDD rail would short these wires.
-The demonstrator places every template cell between stripes.
+The demonstrator places every template cell between stripes 113.4 µm apart.
 
 5 Results
 =========
 
-The figures below come from ``signoff run signoff/perivolt.toml`` on the extracted netlist, at the corners of the specification.
-The benches run through ``perivolt/probe.py``, which puts a zero-volt source in series with M1 in a copy of the extracted netlist and reads the reference current there.
-``IOUT`` is held at 0.53 V, about the ``VBN`` voltage at tt.
+The figures below come from ``signoff run signoff/perivolt.toml`` on the netlist extracted with wire resistance, at the corners of the specification.
+The benches run through ``perivolt/probe.py``, which puts a zero-volt source in series with each piece of M1's drain in a copy of the extracted netlist and sums their currents.
+``IOUT`` is held at 0.61 V, about the ``VBN`` voltage at tt.
 
 .. list-table::
    :header-rows: 1
@@ -167,33 +175,26 @@ The benches run through ``perivolt/probe.py``, which puts a zero-volt source in 
      - tt
      - ss
      - Limit
-   * - Reference current (µA)
-     - 57.86
-     - 42.21
-     - 40 to 60
-   * - Supply current (µA)
-     - 118.68
-     - 86.35
-     - at most 150
    * - Start-up time at −40 °C (ns)
-     - 5.22
-     - 17.46
+     - 23.49
+     - 50.35
      - at most 2000
    * - Start-up time at 125 °C (ns)
-     - 11.17
-     - 25.98
+     - 40.22
+     - 70.42
      - at most 2000
    * - Spread of ``IOUT``, σ/mean of 30 samples (%)
-     - 1.81
+     - 1.41
      - tt only
      - at most 1.67
    * - Mirror ratio, mean ± 3σ of 30 samples
-     - 0.971 to 1.018
+     - 0.985 to 1.016
      - tt only
      - 0.95 to 1.05
 
-The spread row is not met and stays open in ``signoff/pending``.
-Section 7 gives its cause.
+The current row (40 µA to 60 µA) is judged at −40 °C, 25 °C and 125 °C at both corners, and the supply row (at most 150 µA) at 25 °C at tt and 125 °C at ss.
+Both are met, and their figures are the rows of those temperatures in the table of section 6.
+The current keeps 2.65 µA from the upper limit at tt and 125 °C and 2.49 µA from the lower limit at ss and 25 °C.
 
 The start-up bench holds ``VBN``, X and the resistor nodes at 0 and the PMOS gates at VDD for the initial point and releases them at t = 0.
 It reports the first time the current in M1 reaches 36 µA.
@@ -213,114 +214,141 @@ The sweep below comes from ``signoff sim signoff/perivolt.toml bias_ref_dc --cor
      - Supply at tt (µA)
      - Supply at ss (µA)
    * - −40
-     - 61.56
-     - 46.75
-     - 126.61
-     - 96.12
+     - 54.81
+     - 42.69
+     - 112.98
+     - 87.87
    * - −20
-     - 59.87
-     - 45.53
-     - 123.06
-     - 93.53
+     - 54.43
+     - 42.36
+     - 112.06
+     - 87.09
    * - 0
-     - 58.73
-     - 44.70
-     - 120.60
-     - 91.76
+     - 54.40
+     - 42.31
+     - 111.85
+     - 86.88
    * - 25
-     - 57.86
-     - 44.06
-     - 118.68
-     - 90.34
+     - 54.71
+     - 42.49
+     - 112.31
+     - 87.15
    * - 50
-     - 57.41
-     - 43.62
-     - 117.64
-     - 89.37
+     - 55.27
+     - 42.80
+     - 113.32
+     - 87.71
    * - 75
-     - 57.25
-     - 43.20
-     - 117.20
-     - 88.46
+     - 55.98
+     - 43.03
+     - 114.66
+     - 88.10
    * - 100
-     - 57.23
-     - 42.72
-     - 117.09
-     - 87.44
+     - 56.73
+     - 43.01
+     - 116.10
+     - 88.03
    * - 125
-     - 57.24
-     - 42.21
-     - 117.04
-     - 86.35
+     - 57.35
+     - 42.78
+     - 117.33
+     - 87.56
 
-From −40 °C to 125 °C the current falls 7% at tt and 10% at ss.
-Over both corners and the whole range it stays between 42.2 µA and 61.6 µA, a span of 1.46, inside the 1.67 that the start-up and current rows allow together.
-At tt and −40 °C it is 61.6 µA, above the 60 µA of the current row, which the specification judges at 25 °C at tt and at 125 °C at ss only.
+Over both corners and the whole range the current stays between 42.31 µA and 57.35 µA, a span of 1.36, inside the span of 1.5 that the current row allows.
+From −40 °C to 125 °C it rises 4.6% at tt and stays within 1.7% at ss.
+The span is set by the resistor corner more than by temperature, because the ``wcs`` sheet resistance of ``rsil`` is 14% above its typical value and the current goes nearly as 1/R².
+
+The slope comes from the balance of β₁ and R² in the design equation.
+From −40 °C to 125 °C at tt, the hand figure of section 9 has β₁ falling by a factor of 2.70 and R² rising by a factor of 2.45, so the current rises with temperature.
+With the ``rsil`` strips alone R² would rise by a factor of 2.71, and the ``rppd`` lowers that rise.
 
 7 Mismatch
 ==========
 
-The mirror ratio holds with margin, but the spread of ``IOUT`` does not.
-M1 is small for a reference device, 15.2 µm² of gate, and its threshold mismatch moves the current twice, once through the core and once through the mirror to M5.
-A split on the schematic, 200 samples each with the kit's mismatch left on one group of devices (``mm_ok = 0`` on the others; ngspice runs not kept), gave these σ/mean figures for ``IOUT``.
+The spread of ``IOUT`` is set mostly by the threshold mismatch of M1, which moves the current twice, once through the core and once through the mirror to M5, and next by the PMOS mirror.
+At a fixed current, the error that a threshold mismatch makes in the current falls as 1/L whatever the width, because the mismatch falls as 1/√(WL) while the overdrive grows as √(L/W).
+M1, M2 and M5 are therefore drawn at L = 3.5 µm and the PMOS pair at L = 2 µm, and the widths keep the overdrive that ``rx_cml``'s tail can hold.
+
+A second draw of samples, ``signoff sim signoff/perivolt.toml bias_ref_mc --samples 200 --seed 20261220``, gives the figures below beside the 30 samples of section 5.
+It is a score and gates nothing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 60 40
 
-   * - Mismatch on
-     - σ/mean of ``IOUT`` (%)
-   * - all devices
-     - 1.90
-   * - M1 alone
-     - 1.60
-   * - MP1 and MP2
-     - 0.91
-   * - M5 alone
-     - 0.68
-   * - M2 alone
-     - 0.47
-   * - R1 to R4
-     - 0.28
+   * - Figure
+     - 200 samples, seed 20261220
+   * - σ/mean of ``IOUT`` (%)
+     - 1.46
+   * - Mirror ratio, mean ± 3σ
+     - 0.983 to 1.018
 
-Meeting 1.67% with margin would take about twice the gate area in M1, M2 and M5, which does not fit between the demonstrator's power stripes at this height.
+8 Fast corner
+=============
 
-8 Hand calculation
+The specification holds no fast corner in this release.
+``signoff sim signoff/perivolt_ff.toml bias_ref_dc --corner ff --at temp=-40,25,125`` runs the extracted netlist at ff devices, 1.32 V and the ``bcs`` resistor and capacitor corner, and gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - −40 °C
+     - 25 °C
+     - 125 °C
+   * - Reference current (µA)
+     - 71.23
+     - 71.44
+     - 75.61
+   * - Supply current (µA)
+     - 146.82
+     - 146.64
+     - 154.56
+
+The current rises about 30% over tt, because the ``bcs`` sheet resistance of ``rsil`` is 14% below its typical value.
+The ``rppd`` loads of ``rx_cml`` fall only 10% there, so the buffer's swing rises with it.
+``signoff sim signoff/perivolt_ff.toml rx_cml_dc --corner ff`` gives a swing of 0.909 V and 0.914 V at −40 °C, with ``VT`` at 0.87 V and 0.93 V, above the 0.9 V that the swing row holds at tt and ss.
+
+9 Hand calculation
 ==================
 
-``python -m perivolt.reference`` computes the design equation of section 3 at tt and 25 °C.
-It reads the devices and the resistor chain from the schematic, and R from the ``rsil`` card of the kit (7.0 Ω/sq, 0.01 µm of width growth, 4.5 Ω·µm at each strip end, 3100 ppm/K about 27 °C).
+``python -m perivolt.reference --corner tt --temp T`` computes the design equation of section 3.
+It reads the devices and the resistor chain from the schematic, and R from the kit's cards for each resistor model in the chain (sheet resistance, the width growth of the subcircuit and of the model, the heads at each strip end, and the temperature coefficients of body and heads about 27 °C).
 It takes β₁ and η from two operating points each of a diode of M1's size in ngspice, a square-law fit at 40 µA and 70 µA, and a threshold shift at M2's source voltage.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 20 20 20
 
-   * - Quantity
-     - tt, 25 °C
-     - ss, 125 °C
+   * - Quantity at tt
+     - −40 °C
+     - 25 °C
+     - 125 °C
    * - β₁ (µA/V²)
-     - 1260.4
-     - 689.9
+     - 1136.9
+     - 753.8
+     - 420.6
    * - η
+     - 0.122
      - 0.126
-     - 0.133
+     - 0.129
    * - R (Ω)
-     - 2383.7
-     - 3559.8
+     - 2504.0
+     - 3056.8
+     - 3922.5
    * - Hand current (µA)
-     - 55.09
-     - 44.59
-   * - Simulated current (µA)
-     - 57.86
-     - 42.21
+     - 55.71
+     - 56.04
+     - 60.64
 
-The hand figure is 4.8% under the simulated one at tt and 5.6% over it at ss.
-``tests/test_reference.py`` holds the two within 20% at tt, with the simulated figure taken from the extracted netlist through the bench's own probe.
-That test found the probe's first version reading half the current, because Magic lists the source of some M1 fingers first and the probe had matched drains only.
+The hand figure is 1.6%, 2.4% and 5.7% over the simulated current of section 5 at the three temperatures.
+At ss it gives 45.28 µA, 45.20 µA and 48.58 µA, 6.1% to 13.6% over.
+``tests/test_reference.py`` holds the hand figure within 20% of the extracted cell at tt and all three temperatures, with the simulated figure taken through the bench's own probe.
+``tests/test_swing.py`` holds the resistance of one strip of each card within 0.1% of ngspice.
 
-9 Faults
-========
+10 Faults
+=========
 
 Two planted faults in ``tests/faults/`` change the layout and the schematic together, and ``signoff run`` applies each to a copy of the project.
 
@@ -333,18 +361,18 @@ Two planted faults in ``tests/faults/`` change the layout and the schematic toge
      - Result
    * - Start-up device MS3 removed
      - ``bias_ref_startup``
-     - caught, no start within the 2.2 µs run at −40 °C at tt and ss, while leakage starts it in 245 ns at tt and 662 ns at ss at 125 °C
+     - caught, no start within the 2.2 µs run at −40 °C at tt and ss, while leakage starts it in 560 ns at tt and 1365 ns at ss at 125 °C
    * - M5 narrowed by 10%
      - ``bias_ref_ratio``
-     - caught, mean ± 3σ of the ratio from 0.870 to 0.927
+     - caught, mean ± 3σ of the ratio from 0.884 to 0.918
 
-10 Use in a block
+11 Use in a block
 =================
 
-A tail or load that mirrors ``VBN`` should use L = 2 µm like M1, so that the ratio is set by width alone.
+A tail or load that mirrors ``VBN`` should use L = 3.5 µm like M1, so that the ratio is set by width alone.
 The cell needs no bias of its own.
 ``IOUT`` is the drain of M5, and its current follows its voltage through the device's output conductance.
-The bench ``bias_ref_dc`` prints these figures beside its rows, in the same ``signoff run``.
+The bench ``bias_ref_dc`` prints these figures beside its rows, in the same ``signoff run``, at 25 °C at tt and 125 °C at ss.
 
 .. list-table::
    :header-rows: 1
@@ -354,17 +382,20 @@ The bench ``bias_ref_dc`` prints these figures beside its rows, in the same ``si
      - tt
      - ss
    * - ``VBN`` (V)
-     - 0.535
-     - 0.545
+     - 0.608
+     - 0.647
+   * - PG (V)
+     - 0.510
+     - 0.388
    * - ``IOUT`` current at 0.3 V (µA)
-     - 54.79
-     - 39.62
-   * - ``IOUT`` current at 0.53 V (µA)
-     - 57.81
-     - 42.10
+     - 51.29
+     - 38.25
+   * - ``IOUT`` current at 0.61 V (µA)
+     - 54.73
+     - 42.61
    * - ``IOUT`` current at 0.9 V (µA)
-     - 61.09
-     - 44.34
+     - 56.39
+     - 43.80
 
-From 0.3 V to 0.9 V the output current changes by 11% at tt, about 95 kΩ of output resistance.
+From 0.3 V to 0.9 V the output current changes by 5.1 µA at tt.
 A receiver tail that sits well below the ``VBN`` voltage carries correspondingly less than its width ratio.

@@ -12,7 +12,7 @@ The rows state what covers each finding, not its result, and a covering part tha
 2 Findings
 ==========
 
-The table lists the twenty-three findings in the order of the Perivolt Design Review.
+The table lists findings 1 to 23 in the order of the Perivolt Design Review, and after them the later findings that the cells drawn so far answer.
 The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_ref`` and ``rx_cml``, with their layouts, schematics, benches and five faults, and the demonstrator block holds ``term_d100``, ``bias_ref`` and ``rx_cml``.
 
 .. list-table::
@@ -57,10 +57,8 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - With the kit's mismatch, no input pair size met ±15 mV at mean ± 3σ together with 15 fF of input capacitance.
      - The input capacitance limit becomes 25 fF and the offset limit stays ±15 mV, with the pair sized near 4/0.4 µm.
      - The rows ``rx_cml_offset`` (bench ``rx_cml_mc``, 60 samples at tt) and ``rx_cml_cin`` (bench ``rx_cml_ac``) in ``signoff run``, on a pair of 4.75/0.5 µm.
-       The offset gives −12.10 mV to 11.53 mV at mean ± 3σ, and the input capacitance 15.96 fF at tt and 15.00 fF at ss, at 1 GHz.
-       At 3.8/0.4 µm a 60-sample run on the schematic (ngspice, not kept) gave −14.4 mV to 13.2 mV, too close to the limit, so the pair grew (``doc/rx_cml.rst``, section 3).
        The fault ``rx_cml_input_narrowed`` narrows one input device by 10% and must fail the offset row.
-       In ``signoff run`` it gave 1.29 mV to 23.14 mV at mean ± 3σ.
+       ``doc/rx_cml.rst`` gives the rows in section 5 and the fault in section 8.
    * - 5
      - Bias start-up row could not fail
      - major
@@ -68,9 +66,9 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
        A reference without a start-up device still started within 1 µs of a 1 µs VDD ramp.
      - The bench starts from a forced zero-current state and measures the time to an absolute 36 µA, at −40 °C and 125 °C.
        A fault that removes the start-up device must fail this row.
-     - The row ``bias_ref_startup`` (bench ``bias_ref_startup``) in ``signoff run``, at −40 °C and 125 °C at tt and ss, gives 5.22 ns to 25.98 ns.
+     - The row ``bias_ref_startup`` (bench ``bias_ref_startup``) in ``signoff run``, at −40 °C and 125 °C at tt and ss.
        The fault ``bias_ref_startup_removed`` removes the start-up device MS3 from layout and schematic and must fail that row.
-       In ``signoff run`` it gave no start within the 2.2 µs run at −40 °C at tt and ss, so the row fails there, while leakage started it in 245 ns at tt and 662 ns at ss at 125 °C.
+       ``doc/bias_ref.rst`` gives both results, the row in section 5 and the fault in section 10.
    * - 6
      - Bias mismatch row around a nominal that does not exist yet
      - major
@@ -79,10 +77,8 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - Spread and centring are judged apart.
        The mirror output has σ/mean ≤ 1.67%, the mirror ratio has mean ± 3σ within 0.95 to 1.05, and the reference current stays within 40 µA to 60 µA.
      - The rows ``bias_ref_spread`` and ``bias_ref_ratio`` (bench ``bias_ref_mc``, 30 samples at tt) in ``signoff run``.
-       The ratio gives 0.971 to 1.018 at mean ± 3σ.
-       The spread gives σ/mean = 1.81% against 1.67%, and stays open in ``signoff/pending`` (``doc/bias_ref.rst``, section 7).
        The fault ``bias_ref_mirror_narrowed`` narrows M5 by 10% in layout and schematic and must fail the ratio row.
-       In ``signoff run`` it gave a ratio of 0.870 to 0.927 at mean ± 3σ.
+       ``doc/bias_ref.rst`` gives the rows in section 5 and the fault in section 10.
    * - 7
      - Termination imbalance
      - major
@@ -202,8 +198,24 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - major
      - A constant-gm core with ``rppd`` spans about 2.2 times from −40 °C to 125 °C, more than the 1.67 that the start-up and current rows leave.
      - The reference needs a current that is flat within those rows, for example through a resistor of higher temperature coefficient (``rsil``) or a falling branch.
-     - ``bias_ref`` uses ``rsil``. The rows ``bias_ref_current`` (42.21 µA at ss and 125 °C) and ``bias_ref_startup`` (5.22 ns at tt and 17.46 ns at ss, both at −40 °C) in ``signoff run``.
-       A sweep from −40 °C to 125 °C keeps the current between 42.2 µA and 61.6 µA at tt and ss (``doc/bias_ref.rst``, section 6).
+     - ``bias_ref`` uses ``rsil`` in series with a short ``rppd``.
+       The rows ``bias_ref_current`` (at −40 °C, 25 °C and 125 °C) and ``bias_ref_startup`` (at −40 °C and 125 °C) in ``signoff run``, at tt and ss.
+       ``signoff sim signoff/perivolt.toml bias_ref_dc --corner tt,ss --at temp=-40,-20,0,25,50,75,100,125`` sweeps the current over the range (``doc/bias_ref.rst``, section 6).
+   * - 26
+     - Bias current cold
+     - major
+     - The current row was judged only at each corner's own temperature, while ``bias_ref`` gave more than 60 µA at tt and −40 °C.
+     - The row runs at −40 °C, 25 °C and 125 °C at tt and ss, a span of 1.5 over process and temperature.
+       The redrawn core has ``rsil`` and a short ``rppd`` in series, which flattens the slope, and channel lengths of 3.5 µm.
+     - The row ``bias_ref_current`` (bench ``bias_ref_dc``) in ``signoff run``, at all six points.
+       The hand figure of ``python -m perivolt.reference`` is held to the extracted cell at tt and all three temperatures in ``tests/test_reference.py`` (``doc/bias_ref.rst``, section 9).
+   * - 36
+     - Bias spread at a second draw
+     - major
+     - With 200 samples and another seed the spread of ``IOUT`` exceeded its row.
+     - M1, M2 and M5 are drawn at L = 3.5 µm, and the PMOS mirror at 20/2 µm, with 1.75 and 2.7 times their former gate areas.
+     - The row ``bias_ref_spread`` (bench ``bias_ref_mc``, 30 samples at tt) in ``signoff run``.
+       The second draw ``signoff sim signoff/perivolt.toml bias_ref_mc --samples 200 --seed 20261220`` is a score beside it (``doc/bias_ref.rst``, section 7), to be repeated at each review.
 
 The fault that removes one segment's only contact from ``esd_dn_sq`` must fail LVS, and the fault that swaps the ``rx_cml`` inputs in layout and schematic must fail ``logic``.
 They belong to no finding.
@@ -263,7 +275,7 @@ A later reading of Perivolt Architecture found three more cases, listed here wit
      - ``VT`` becomes a demonstrator pin with a stated range of 0.87 V to 0.93 V (finding 20).
        The ``rx_cml`` and demonstrator benches run with AC-coupled inputs and ``VT`` at each end of that range.
      - ``VT`` is a pin of the demonstrator, and ``term_d100_dc`` and ``rx_cml_dc`` run at both ends of the range.
-       The ``rx_cml`` swing is 0.782 V and 0.787 V at tt and 0.597 V and 0.600 V at ss, at 0.87 V and 0.93 V.
+       ``doc/rx_cml.rst`` gives the swing at both ends.
        Not built yet: the demonstrator benches, listed in ``signoff/pending``.
    * - c
      - The ``rx_cml`` rows could pass with an ideal ``VBN``, while a ``bias_ref`` inside its own 40 µA to 60 µA row gives a tail current 1.2 times larger in the block.

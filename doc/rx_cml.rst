@@ -87,15 +87,14 @@ The devices are listed below as in ``cells/rx_cml/rx_cml.spice``.
      - ``rppd``
      - 1.0
      - 14
-     - loads, 3.69 kΩ each at tt and 25 °C
+     - loads, 3.67 kΩ each at tt and 25 °C
    * - XMTA, XMTB
      - ``sg13_lv_nmos``
      - 7.6, 8 fingers each
      - 3.5
      - tail, one half in each NMOS band
 
-The pair is larger than the 4/0.4 µm that the Perivolt Design Review found for the offset row (finding 4).
-At 3.8/0.4 µm a run of 60 samples on the schematic (ngspice, not kept) gave mean ± 3σ from −14.4 mV to 13.2 mV, too close to ±15 mV, and the input capacitance left room for the larger pair.
+The pair is larger than the 4/0.4 µm that the Perivolt Design Review found for the offset row (finding 4), which leaves margin on the offset row while the input capacitance stays well inside its own.
 
 4 Layout
 ========
@@ -116,10 +115,10 @@ The cell crosses the VDD rail band twice, as the table below lists.
      - Where
    * - TAIL
      - Metal2, 0.20 µm wide
-     - x = 19.57 µm
+     - x = 27.07 µm
    * - ``VBN``
      - Metal2, 0.20 µm wide
-     - x = 20.76 µm, with one Via2 onto the rail
+     - x = 29.01 µm, with one Via2 onto the rail
 
 A block must keep TopMetal1 power stripes off the cell, because the grid's via stacks on the VDD rail would short these wires.
 The demonstrator places every template cell between stripes.
@@ -144,19 +143,19 @@ The table gives each row at both corners.
      - ss
      - Limit
    * - Differential swing at ``VT`` = 0.87 V and 0.93 V (V peak to peak)
-     - 0.782, 0.787
-     - 0.597, 0.600
+     - 0.753, 0.757
+     - 0.602, 0.605
      - 0.5 to 0.9
    * - Supply current at ``VT`` = 0.87 V and 0.93 V (µA)
-     - 112.6, 113.8
-     - 82.0, 82.9
+     - 107.7, 108.6
+     - 82.8, 83.9
      - at most 500
    * - Input capacitance of ``A`` and ``A_N`` at 1 GHz (fF)
-     - 15.95, 15.96
-     - 14.99, 15.01
+     - 15.96, 15.95
+     - 16.09, 16.08
      - at most 25
    * - Input offset, mean ± 3σ of 60 samples (mV)
-     - −12.10 to 11.53
+     - −9.85 to 9.69
      - tt only
      - −15 to 15
 
@@ -170,14 +169,14 @@ The same capacitance bench prints the small-signal gain and bandwidth from ``A``
      - tt
      - ss
    * - Differential gain at 1 MHz (dB)
-     - 4.87
-     - 1.97
+     - 4.66
+     - 2.01
    * - −3 dB bandwidth (GHz)
      - 3.09
      - 2.89
 
-The offset samples have σ = 3.94 mV.
-The gain at ss is low because the pair carries 27% less current there while its input range stays the same, but the full 300 mV input still switches the tail to 0.597 V of output.
+The offset samples have σ = 3.26 mV.
+The gain at ss is low because the pair carries 23% less current there while its input range stays the same, but the full 300 mV input still switches most of the tail to one side.
 
 6 Timing
 ========
@@ -199,25 +198,25 @@ At 10 fF the delay changes little with input slew.
      - Rise delay ss (ps)
      - Fall delay ss (ps)
    * - 10
-     - 55.3
-     - 51.8
-     - 66.3
-     - 62.3
-   * - 45
      - 55.6
-     - 53.7
-     - 66.5
-     - 64.7
+     - 52.2
+     - 66.1
+     - 62.1
+   * - 45
+     - 55.4
+     - 54.3
+     - 65.6
+     - 65.5
    * - 140
-     - 61.3
-     - 67.7
-     - 73.9
-     - 82.0
+     - 60.4
+     - 68.7
+     - 69.8
+     - 85.2
    * - 300
-     - 63.4
-     - 72.6
-     - 75.0
-     - 88.2
+     - 62.8
+     - 73.3
+     - 67.7
+     - 93.3
 
 At 45 ps of input slew the load sets the delay and the output slew.
 
@@ -231,29 +230,29 @@ At 45 ps of input slew the load sets the delay and the output slew.
      - Rise delay ss (ps)
      - Rise slew ss (ps)
    * - 2
-     - 37.8
-     - 56.1
-     - 45.0
-     - 56.4
+     - 37.6
+     - 56.0
+     - 44.3
+     - 56.9
    * - 10
-     - 55.6
-     - 87.6
-     - 66.5
-     - 93.6
+     - 55.4
+     - 87.8
+     - 65.6
+     - 94.3
    * - 29
      - 101.8
-     - 176.0
-     - 119.2
-     - 195.8
+     - 176.5
+     - 118.4
+     - 196.4
    * - 60
-     - 178.7
-     - 330.0
-     - 205.0
-     - 365.7
+     - 178.9
+     - 330.8
+     - 204.3
+     - 365.9
 
-The Liberty pin capacitance of ``A`` and ``A_N`` is 21.8 fF at tt and 20.5 fF at ss.
+The Liberty pin capacitance of ``A`` and ``A_N`` is 21.4 fF at tt and 20.5 fF at ss.
 It is the charge over the full 300 mV input swing, which includes the Miller charge as the outputs swing, and it is larger than the small-signal figure of the row at 1 GHz.
-The static supply current is the cell's leakage in the Liberty view, 113.3 µA at tt and 82.4 µA at ss.
+The static supply current is the cell's leakage in the Liberty view, 108.2 µA at tt and 83.4 µA at ss.
 ``cells/rx_cml/rx_cml.v`` is generated from the tt library by ``perivolt/verilog.py``, and its ``specify`` delays are the entries at 45 ps and 10 fF.
 ``signoff run`` re-simulates the tables in its ``arcs`` check and the function in its ``logic`` check, through the same fixture.
 
@@ -262,12 +261,12 @@ The static supply current is the cell's leakage in the Liberty view, 113.3 µA a
 
 With the tail switched fully to one side, one output sits at VDD and the other one tail current times one load below it.
 The differential swing is then twice the tail current times the load.
-The tail is two copies of the ``bias_ref`` diode, so it carries twice the reference current, 115.7 µA at tt from the 57.86 µA of ``bias_ref_current``.
-Each load is 3687 Ω at tt and 25 °C by the ``rppd`` card (260 Ω/sq over 14 µm by 1.006 µm, and 35 Ω·µm at each end).
-The hand figure is 2 × 115.7 µA × 3687 Ω = 0.853 V, 9% over the simulated 0.782 V.
-The pair does not switch fully at ±150 mV, and the tail carries 112.6 µA rather than 115.7 µA, because its drain sits lower than that of the ``bias_ref`` diode.
-``python -m perivolt.swing --iref-ua 57.86`` gives the hand figure, and ``tests/test_swing.py`` holds it within 20% of the swing bench on the extracted cells at tt.
-At ss the same calculation gives 0.697 V against 0.597 V, 17% over.
+The tail is two copies of the ``bias_ref`` diode, so it carries twice the reference current, 109.4 µA at tt from the 54.71 µA of ``bias_ref_current`` at 25 °C.
+Each load is 3666 Ω at tt and 25 °C by the ``rppd`` card (260 Ω/sq over 14 µm by 1.012 µm, the subcircuit's and the model's width growth added, and 35 Ω·µm at each end).
+The hand figure is 2 × 109.4 µA × 3666 Ω = 0.802 V, 6.6% over the simulated swing at ``VT`` = 0.87 V.
+The pair does not switch fully at ±150 mV, and the tail carries less than twice the reference current, because its drain sits lower than that of the ``bias_ref`` diode.
+``python -m perivolt.swing --iref-ua 54.71`` gives the hand figure, and ``tests/test_swing.py`` holds it within 20% of the swing bench on the extracted cells at tt.
+At ss ``python -m perivolt.swing --corner ss --iref-ua 42.78`` gives 0.702 V, 16.6% over.
 
 8 Faults
 ========
@@ -286,11 +285,11 @@ Two planted faults in ``tests/faults/`` change the layout and the schematic toge
      - caught, ``Y`` stays at 1.19 V after ``A`` = 0 and ``A_N`` = 1 at tt, where the model says 0
    * - XMA narrowed by 10%
      - ``rx_cml_offset``
-     - caught, mean ± 3σ from 1.29 mV to 23.14 mV
+     - caught, mean ± 3σ from 1.25 mV to 23.04 mV
 
 9 Use in a block
 ================
 
 ``VBN`` must come from ``bias_ref`` or from another mirror of the same length, because the tail's width ratio holds only at equal length.
-The next stage sees an output that swings from VDD down to about VDD − 0.39 V at tt and VDD − 0.30 V at ss.
+The next stage sees an output that swings from VDD down to about VDD − 0.38 V at tt and VDD − 0.30 V at ss.
 The ``Liberty`` view times the cell with thresholds at 50% of that swing, and a block timer must use the cell's own thresholds.

@@ -144,14 +144,13 @@ The NMOS band ends 0.31 µm short of the NWell, which keeps the NWell spacing an
 An NMOS gate keeps 0.30 µm from the tap's pSD (pSD.j), and that pSD ends 0.18 µm from the rail centre, so gates start 0.48 µm from it.
 Only source and drain Activ reaches the band's near edge at 0.40 µm.
 ``bias_ref`` draws such Activ tabs on its dummy devices, so the kit's DRC and the abutment check see NMOS Activ at both band edges.
-Its first draft had 1.03 µm gates from edge to edge and failed pSD.j at every gate.
 A cell may cross a rail band only where its own datasheet lists the crossing.
 A resistor's or PMOS's pSD and EXTBlock keep 0.47 µm inside each cell side.
 The pSD of ``sg13g2_decap_4`` reaches 0.16 µm past its left side and that of ``sg13g2_dfrbp_1`` 0.08 µm past its right side, and pSD.b and EXTB.c ask for 0.31 µm.
-At 0.38 µm the abutment check on ``bias_ref`` failed both rules.
 
 The kit's DRC deck derives a buried N layer under the NWell band, from y = 2.74 µm to y = 4.82 µm and 0.76 µm in from each side, and removes it under a resistor's RES layer.
-A resistor body that ends inside that region leaves slivers that fail NBL.a and NBL.b, so ``bias_ref`` lets its inner ``rsil`` strips cross the region's edge and keeps its outer strips wholly outside it.
+A resistor body that ends inside that region leaves slivers that fail NBL.a and NBL.b, so ``bias_ref`` lets its inner ``rsil`` strip cross the region's edge and keeps its outer strip wholly outside it.
+The ``rppd`` PCell draws no RES, so an ``rppd`` body may lie across the region.
 
 6 Drawn template
 ================
@@ -225,8 +224,8 @@ The demonstrator in ``demo/`` is the reference use, and it supplies the settings
      - ``demo/place_rows.tcl``, each template cell R0 and FIRM on an even slot, between TopMetal1 stripes
      - keeps power via stacks off the cells, before the grid is built
    * - ``PDN_TCL``
-     - ``demo/pdn.tcl``, the platform's grid with TopMetal1 and TopMetal2 stripes 75.6 µm apart
-     - a gap between stripes holds ``bias_ref``, which is 66.72 µm wide
+     - ``demo/pdn.tcl``, the platform's grid with TopMetal1 stripes 113.4 µm apart and TopMetal2 stripes 75.6 µm apart
+     - a gap between TopMetal1 stripes holds ``bias_ref``, which is 106.56 µm wide
    * - ``PRE_GLOBAL_ROUTE_TCL``
      - ``demo/analog_nets.tcl``, dont_touch on the nets at the template cells' ``INP``, ``INN``, ``VT``, ``VBN``, ``IOUT``, ``A``, ``A_N``, ``Y`` and ``Y_N`` pins
      - the repair step after global routing stops with RSZ-0074 on a net that ends on two pins of one cell
@@ -239,5 +238,6 @@ The rail bands keep those stacks clear of ``VBN`` and of signal metal, and the p
 The ``PerivoltSlot`` rows alternate R0 and MX like the kit's rows, so only every other slot is an R0 slot, and the placement script refuses an odd one.
 The platform's TopMetal1 stripes alternate VDD and VSS every 37.8 µm and are 2.2 µm wide.
 With a 1.0 µm margin on each side of a stripe, a template cell of up to 33.6 µm fits between two stripes of that grid.
-The demonstrator's own grid spaces them 75.6 µm apart, which leaves 71.4 µm for template cells.
+The demonstrator's own grid spaces them 113.4 µm apart, which leaves 109.2 µm for template cells.
+Its TopMetal2 stripes run along the rows and drop no vias to them, so they keep a spacing of 75.6 µm.
 ``config.mk`` exports the stripe offset, pitch and width once, and both ``demo/pdn.tcl`` and ``demo/place_rows.tcl`` read them.

@@ -8,6 +8,8 @@ import subprocess
 import klayout.db as db
 import pytest
 
+from perivolt.resistor import number
+
 RECOG_DIODE = (99, 31)
 ACTIV       = (1, 0)
 GATE_POLY   = (5, 0)
@@ -116,9 +118,10 @@ def strips(path, cell):
             inside = True
         elif words[:1] == [".ends"]:
             inside = False
-        elif inside and words[0][0] in "Xx" and "rsil" in words:
+        elif inside and words[0][0] in "Xx" and ({"rsil", "rppd"} & set(words)):
+            model = "rsil" if "rsil" in words else "rppd"
             values = dict(word.split("=", 1) for word in words if "=" in word)
-            found.append((values["w"], values["l"]))
+            found.append((model, round(number(values["w"]) * 1e6, 4), round(number(values["l"]) * 1e6, 4)))
     return sorted(found)
 
 
@@ -127,7 +130,7 @@ def test_reference_strips_match_the_schematic(root):
     extracted = root / "build" / "extracted" / "bias_ref.spice"
     assert extracted.is_file(), f"{extracted} is missing; run make extract"
     drawn = strips(extracted, "bias_ref")
-    assert drawn, "no rsil in the extracted netlist"
+    assert {model for model, _, _ in drawn} == {"rsil", "rppd"}, drawn
     assert drawn == strips(root / "cells" / "bias_ref" / "bias_ref.spice", "bias_ref")
 
 

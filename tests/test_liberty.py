@@ -681,12 +681,14 @@ def test_written_plain_cells_read_back_and_pass_the_tools(tmp_path, cell, typica
     check_tools(path, tmp_path, cells=3)
 
 
-# Supply current at tt from "Perivolt bias_ref current reference", section 5
-def test_bias_ref_schematic_leaks_its_supply_current(root, tmp_path, rows):
-    view = liberty.characterise_plain(rows, "tt", "bias_ref", root / "cells" / "bias_ref" / "bias_ref.spice",
+# Supply current at tt and 25 C from "Perivolt bias_ref current reference", section 6
+def test_bias_ref_leaks_its_supply_current(root, tmp_path, rows):
+    netlist = root / "build" / "extracted" / "bias_ref.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run make extract"
+    view = liberty.characterise_plain(rows, "tt", "bias_ref", netlist,
                                       outline(tmp_path / "bias_ref.gds", "bias_ref"), tmp_path / "runs")
     assert view.capacitance == {}
-    assert view.leakage == pytest.approx(1.2 * 118.68e-6 * 1e9, rel=0.01)
+    assert view.leakage == pytest.approx(1.2 * 112.31e-6 * 1e9, rel=0.01)
 
 
 # --- end to end -------------------------------------------------------------

@@ -17,12 +17,14 @@ from perivolt import probe, reference, spice
 def test_core_reads_the_schematic():
     core = reference.read_core()
     assert core.width == pytest.approx(7.6e-6)
-    assert core.length == pytest.approx(2e-6)
+    assert core.length == pytest.approx(3.5e-6)
     assert core.fingers == 8
     assert core.ratio == pytest.approx(4.0)
-    assert [part.model for part in core.parts] == ["rsil"]
+    assert [part.model for part in core.parts] == ["rsil", "rppd"]
     assert core.parts[0].width == pytest.approx(0.5e-6)
-    assert sum(core.parts[0].lengths) == pytest.approx(169.51e-6, rel=1e-4)
+    assert sum(core.parts[0].lengths) == pytest.approx(203.3e-6, rel=1e-4)
+    assert core.parts[1].width == pytest.approx(1e-6)
+    assert core.parts[1].lengths == pytest.approx((0.9e-6,))
 
 
 @pytest.mark.parametrize("name, parts", [

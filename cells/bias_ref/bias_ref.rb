@@ -16,13 +16,13 @@ module Perivolt
     include Perivolt::Rows
     extend Perivolt::Rows
 
-    SITES = 139
+    SITES = 222
 
     # --- devices (um) -------------------------------------------------------
 
     PMOS_FINGER   = 1.00
-    MIRROR_LENGTH = 2.0    # M1, M2, M5 and their dummies
-    PAIR_LENGTH   = 1.5    # MP1, MP2
+    MIRROR_LENGTH = 3.5    # M1, M2, M5 and their dummies
+    PAIR_LENGTH   = 2.0    # MP1, MP2
     START_LENGTH  = 1.0    # MS2, MS3
     PULL_LENGTH   = 4.0    # MS1
     PULL_WIDTH    = 0.30
@@ -31,13 +31,13 @@ module Perivolt
 
     # Two fingers a unit, common centroid for M1 and M5
     MIRROR_UNITS = %w[M1 M5 M5 M1 M1 M5 M5 M1].freeze
-    PAIR_UNITS   = %w[MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2].freeze
+    PAIR_UNITS   = (%w[MP1 MP2 MP2 MP1] * 5).freeze
 
     # --- rows (um) ----------------------------------------------------------
 
-    ARRAY_LEFT = 3.96     # lower band, MS2 then ends 1.56 inside the right side
-    UPPER_LEFT = 3.47     # upper band, its dummy 0.58 inside the left side
-    PAIR_LEFT  = 23.28    # MP1 and MP2, MS1 then ends IMPLANT_INSIDE inside the right side
+    ARRAY_LEFT = 1.70     # lower band, its tabs then clear of the PG tabs
+    UPPER_LEFT = 4.75     # upper band, its dummy 0.36 inside the left side
+    PAIR_LEFT  = 3.20     # MP1 and MP2, pSD 0.41 clear of the rppd's EXTBlock
     PAIR_Y     = 2.30
     PULL_Y     = 3.00     # above the X and PG wiring
 
@@ -61,22 +61,34 @@ module Perivolt
     PSD_PAST     = 0.18   # pSD.c, PCell pSD past the PMOS Activ ends
     EXTB_PSD     = 0.31   # EXTB.c
 
-    # Cut the inner strips into the kit deck's nBuLay band (NWell less
+    # Cut the inner strip into the kit deck's nBuLay band (NWell less
     # 1.495 um, grown 0.495 um: y = 2.74 to 4.82, 0.76 um in from the
-    # sides) from its edge and stop them 1.05 um short of its ends, because
+    # sides) from its edge and stop it 1.05 um short of its ends, because
     # RES removes nBuLay and a strip inside the band leaves NBL.a and NBL.b
-    # slivers. The outer strips lie wholly outside the band.
+    # slivers. The outer strip lies wholly outside the band.
     TOOTH_START  = 1.81
 
-    # XR1 to XR4 of the schematic, in chain order
+    # XR1 and XR2 of the schematic, in chain order
     STRIPS = [
       # bottom  start        length
-      [5.04,    STRIP_START, 64.70],
-      [4.36,    TOOTH_START, 63.10],
-      [2.70,    TOOTH_START, 20.45],
-      [2.02,    STRIP_START, 21.26],
+      [5.04,    STRIP_START, 102.40],
+      [4.36,    TOOTH_START, 100.90],
     ].freeze
     TURN_WIDTH   = 0.24
+
+    # --- rppd (um) ----------------------------------------------------------
+
+    # XR3 ends the chain in the lower half of the NWell, its body where
+    # rx_cml has its loads. The PCell draws no RES, so nBuLay keeps its
+    # shape over the body.
+    RPPD_WIDTH   = 1.00
+    RPPD_LENGTH  = 0.90
+    RPPD_START   = 1.10   # pSD and EXTBlock 0.61 past the body end, IMPLANT_INSIDE inside
+    RPPD_TOP     = 3.23
+    RPPD_NEAR    = 0.13   # PCell head Metal1 past the body end
+    RPPD_FAR     = 0.43
+    RPPD_INSET   = 0.02
+    RPPD_PAST    = 0.61
 
     # --- wiring (um) --------------------------------------------------------
 
@@ -84,14 +96,16 @@ module Perivolt
     S_LOWER_Y    = 1.25
     S_UPPER_Y    = 6.31
     PG_UPPER_Y   = 6.72
-    VBN_START_Y  = 0.90
     VBN_UPPER_Y  = 5.745
     S_JOG_Y      = 5.75
-    M2_GATE      = 2      # lower M2 gate that holds its VBN strap
+    M2_GATE      = 3      # lower M2 gate that holds its VBN strap
     PAD_LENGTH   = 0.50   # Metal2 area (M2.d) on a lone Via1 and Via2
     PAD_WIDE     = 0.44   # Metal1 area (M1.d) on a lone contact and Via1
     METAL2_SPACE = 0.21   # M2.b
+    METAL1_SPACE = 0.18   # M1.b
     PG_PAST      = 0.34   # PG via beyond the MS2 Activ
+    START_CLEAR  = 0.60   # MS2 Activ past the pair's Activ
+    PG_APART     = 0.21   # PG riser beyond the upper S bus, M2.b
 
     # --- lower band: dummies, M1 and M5, M2, MS3, MS2 -----------------------
 
@@ -135,12 +149,14 @@ module Perivolt
       pg = m2.each_index.select(&:even?).map { |i| m2[i] }
       s  = m2.each_index.select(&:odd?).map { |i| m2[i] }
 
-      # MS3 shares the last PG column, MS2 follows across an Activ gap
+      # MS3 shares the last PG column; MS2 sits past the PMOS pair, so that
+      # X rises to MS1 clear of the pair's Metal1
       ms3_left = K.snap(m2.last - COLUMN / 2.0)
       d.place(K.nmos(layout, NMOS_FINGER, START_LENGTH, 1), ms3_left, band)
       ms3 = columns(ms3_left, START_LENGTH, 1)
       ms3_gate = gates(ms3_left, START_LENGTH, 1).first
-      ms2_left = K.snap(ms3.last + COLUMN / 2.0 + ACTIV_GAP)
+      pair_right = K.snap(PAIR_LEFT + span(PAIR_LENGTH, 2 * PAIR_UNITS.size))
+      ms2_left = K.snap([ms3.last + COLUMN / 2.0 + ACTIV_GAP, pair_right + START_CLEAR].max)
       d.place(K.nmos(layout, NMOS_FINGER, START_LENGTH, 1), ms2_left, band)
       ms2 = columns(ms2_left, START_LENGTH, 1)
       ms2_gate = gates(ms2_left, START_LENGTH, 1).first
@@ -195,11 +211,8 @@ module Perivolt
       d.text(:metal2_text, "S", s.max, T::VDD_RAIL_Y)
       stubs << s.max
 
-      # MS3: gate X; source VBN through a tab clear of its gate, a poly link
-      # to the MS2 gate, and Metal2 to the VBN rail
-      ms3_tab = centre(ms3_gate)
-      d.box(:gatpoly, ms3_tab - COLUMN / 2.0, NMOS_TAB[0], ms3_tab + COLUMN / 2.0, NMOS_TAB[1])
-      d.contact(ms3_tab, *NMOS_CUT, across: false)
+      # MS3: source VBN through a tab clear of its gate and a poly link to
+      # the MS2 gate, which takes VBN from the rail past the pair
       vbn = ms3.last
       tab_left = K.snap(ms3_gate[1] + POLY_SPACE)
       d.box(:gatpoly, tab_left, NMOS_TAB[0], tab_left + COLUMN, NMOS_TAB[1])
@@ -207,21 +220,33 @@ module Perivolt
       cut = K.snap(tab_left + TAB_ENCLOSE + CONTACT / 2.0)
       d.column_metal(vbn, top, NMOS_CUT[1] + CONTACT_CAP)
       d.contact(cut, *NMOS_CUT, across: false)
-      d.via1(vbn, VBN_START_Y)
-      d.via2(vbn, T::VBN_Y)
-      d.vertical_wire(vbn, VBN_START_Y, T::VBN_Y)
-      tabs += [ms3_tab, cut]
-      stubs << vbn
+      x = centre(ms2_gate)
+      d.box(:gatpoly, x - COLUMN / 2.0, NMOS_TAB[0], x + COLUMN / 2.0, NMOS_TAB[1])
+      d.contact(x, *NMOS_CUT, across: false)
+      hold(d, x)
+      d.via2(x, T::VBN_Y)
+      d.vertical_wire(x, STUB_Y, T::VBN_Y)
+      tabs += [cut, x]
+      stubs << x
+
+      # MS3 gate to the MS2 drain in Metal2 under the pair
+      ms3_tab = centre(ms3_gate)
+      d.box(:gatpoly, ms3_tab - COLUMN / 2.0, NMOS_TAB[0], ms3_tab + COLUMN / 2.0, NMOS_TAB[1])
+      d.contact(ms3_tab, *NMOS_CUT, across: false)
+      hold(d, ms3_tab)
+      d.horizontal_wire(ms3_tab, ms2.first, STUB_Y)
+      d.via1(ms2.first, STUB_Y)
+      tabs << ms3_tab
 
       {
-        pg_risers: pg, ms3_gate_x: ms3_tab, ms2_drain: ms2.first, ms2_source: ms2.last,
+        pg_risers: pg, ms2_drain: ms2.first,
         right: right, vbn_x: vbn_x, tabs: tabs, stubs: stubs,
       }
     end
 
     # --- NWell, lower half: MP1 and MP2, MS1, PG strap ----------------------
 
-    def self.draw_pair(d, lower)
+    def self.draw_pair(d, lower, upper)
       layout = d.layout
       fingers = 2 * PAIR_UNITS.size
       cols = columns(PAIR_LEFT, PAIR_LENGTH, fingers)
@@ -262,7 +287,8 @@ module Perivolt
       end
 
       # PG strap under the pair, out to the PG via beyond MS1's gate
-      pg_x = K.snap(lower[:right] + PG_PAST)
+      pg_x = K.snap([lower[:right] + PG_PAST, upper[:s_bus_right] + WIRE / 2.0 + PG_APART].max)
+      raise "PG riser at #{pg_x} um lands past the upper PG bus" if pg_x + WIRE / 2.0 > upper[:pg_bus_right]
       d.box(:gatpoly, pair_gates.first[0], PMOS_STRAP[0], pg_x + COLUMN / 2.0, PMOS_STRAP[1])
 
       # PG cuts: MP2 drains from above, M2 and MS3 drains from below
@@ -309,24 +335,23 @@ module Perivolt
         end
       end
 
-      # X: MS1 drain, MS2 drain and MS3 gate on one Metal1 track
+      # X: MS1 drain and MS2 drain on one Metal1 track
       band_top = T::NMOS_BAND_FAR
       d.column_metal(pull.first, X_TRACK[0], PULL_Y)
       half = COLUMN_METAL / 2.0
       d.box(:metal1, pull.first - half, X_TRACK[0], lower[:ms2_drain] + half, X_TRACK[1])
       d.column_metal(lower[:ms2_drain], band_top, X_TRACK[1])
-      d.column_metal(lower[:ms3_gate_x], NMOS_CUT[0] - CONTACT_CAP, X_TRACK[1])
       d.text(:metal1_text, "X", lower[:ms2_drain], (X_TRACK[0] + X_TRACK[1]) / 2.0)
 
-      # MS1 gate to VSS through the MS2 source column
-      vss = lower[:ms2_source]
-      unless vss - COLUMN / 2.0 >= pull_gate[0] && vss + COLUMN / 2.0 <= pull_gate[1]
-        raise "MS2 source at #{vss} um is not under the MS1 gate"
-      end
-      d.box(:gatpoly, vss - COLUMN / 2.0, PULL_CUT[0] - TAB_ENCLOSE,
-            vss + COLUMN / 2.0, PULL_CUT[1] + TAB_ENCLOSE)
-      d.contact(vss, *PULL_CUT, across: false)
-      d.column_metal(vss, band_top, PULL_CUT[1])
+      # MS1 gate to VSS through a riser beyond the lower band
+      clear = K.snap([lower[:right] + ACTIV_GAP, pull.first + COLUMN_METAL + METAL1_SPACE].max + COLUMN / 2.0)
+      tie = [centre(pull_gate), clear].max
+      raise "MS1 gate tie at #{tie} um leaves the MS1 gate" if tie + COLUMN / 2.0 > pull_gate[1]
+      raise "MS1 gate tie at #{tie} um is within #{PG_APART} um of the PG riser" if pg_x - tie < PAD_WIDE + PG_APART
+      d.box(:gatpoly, tie - COLUMN / 2.0, PULL_CUT[0] - TAB_ENCLOSE,
+            tie + COLUMN / 2.0, PULL_CUT[1] + TAB_ENCLOSE)
+      d.contact(tie, *PULL_CUT, across: false)
+      d.column_metal(tie, T::RAIL_WIDTH / 2.0, PULL_CUT[1])
     end
 
     # --- upper band: a dummy and the rest of M2 -----------------------------
@@ -364,7 +389,8 @@ module Perivolt
       activ_tab(d, ends.first, band, edge, open_left: true)
       activ_tab(d, ends.last, band, edge, open_right: true)
 
-      { s: s, left: dummy_left, right: K.snap(UPPER_LEFT + span(MIRROR_LENGTH, fingers)) }
+      { s: s, s_bus_right: K.snap(s.max + reach_pad), pg_bus_right: K.snap(pg.max + reach_pad),
+        left: dummy_left, right: K.snap(UPPER_LEFT + span(MIRROR_LENGTH, fingers)) }
     end
 
     # Hold the upper strap through one tab in the gate under the VBN wire
@@ -402,9 +428,9 @@ module Perivolt
       [K.snap(x - half), K.snap(bottom + HEAD_INSET), K.snap(x + half), K.snap(bottom + STRIP_WIDTH - HEAD_INSET)]
     end
 
-    # Chain S, upper strips, lower strips, VSS: the upper pair turns at the
-    # right end, R2 crosses the VDD rail at the left end, the lower pair
-    # turns at its right end and ends on a VSS riser
+    # Chain S, the outer strip, the inner strip, the rppd and VSS: the
+    # strips turn at the right end, R2 crosses the VDD rail at the left end
+    # down to the rppd, and the rppd's far head ends on a VSS riser
     def self.draw_strips(d, width, s_left)
       STRIPS.each do |bottom, start, length|
         unless T.implant_clear?(T.snap(start - EXTB_PAST), T.snap(start + length + EXTB_PAST), width)
@@ -412,8 +438,7 @@ module Perivolt
         end
         strip(d, bottom, start, length)
       end
-      ends = STRIPS.map { |bottom, start, length| [heads(bottom, start, length), bottom] }
-      (first, first_y), (second, second_y), (third, third_y), (fourth, fourth_y) = ends
+      (first, first_y), (second, second_y) = STRIPS.map { |bottom, start, length| [heads(bottom, start, length), bottom] }
 
       # R1 turn, from the inner head up and over the outer strip's end
       outer = head_box(first[:right][0], first_y)
@@ -422,34 +447,53 @@ module Perivolt
       d.box(:metal1, inner[0], inner[1], inner[2], bridge)
       d.box(:metal1, inner[0], outer[1], outer[2], bridge)
 
-      # R3 turn
-      raise "lower strips end apart" unless third[:right][0] == fourth[:right][0]
-      low, high = head_box(fourth[:right][0], fourth_y), head_box(third[:right][0], third_y)
-      d.box(:metal1, low[0], low[1], low[2], high[3])
-
-      # S onto the first strip from the upper S bus
+      # S onto the outer strip from the upper S bus
       x, y = first[:left]
       d.via1(x, y)
       d.vertical_wire(x, y, S_JOG_Y)
       d.horizontal_wire(x - WIRE / 2.0, s_left + WIRE / 2.0, S_JOG_Y)
       d.vertical_wire(s_left, S_JOG_Y, S_UPPER_Y)
 
-      # R2 across the VDD rail
-      raise "R2 heads apart" unless second[:left][0] == third[:left][0]
-      x = second[:left][0]
-      d.via1(x, second[:left][1])
-      d.via1(x, third[:left][1])
-      d.vertical_wire(x, third[:left][1], second[:left][1])
+      # rppd below the VDD rail
+      rppd = draw_rppd(d, width)
+
+      # R2 across the VDD rail to the rppd's near head
+      x, y = second[:left]
+      near_x, near_y = rppd[:near]
+      d.via1(x, y)
+      d.vertical_wire(x, near_y, y)
+      d.horizontal_wire(x - WIRE / 2.0, near_x + WIRE / 2.0, near_y)
+      d.via1(near_x, near_y)
       d.crossing(x, "R2")
 
-      # VSS riser from the last head
-      riser = head_box(fourth[:left][0], fourth_y)
-      d.box(:metal1, riser[0], T::RAIL_WIDTH / 2.0, riser[2], riser[1])
+      # VSS riser from the far head
+      far = rppd[:far_box]
+      d.box(:metal1, far[0], T::RAIL_WIDTH / 2.0, far[2], far[1])
 
-      lower = STRIPS.select { |bottom, _, _| bottom < T::VDD_RAIL_Y }
-      extb = T.snap(lower.map { |_, start, length| start + length }.max + EXTB_PAST)
       psd = T.snap(PAIR_LEFT - PSD_PAST)
-      raise "strip EXTBlock #{T.snap(psd - extb)} um from pSD, under #{EXTB_PSD} um" if T.snap(psd - extb) < EXTB_PSD
+      raise "rppd EXTBlock #{T.snap(psd - rppd[:implant_right])} um from pSD, under #{EXTB_PSD} um" if T.snap(psd - rppd[:implant_right]) < EXTB_PSD
+    end
+
+    # Draw the rppd along x; its heads land at both ends of the body
+    def self.draw_rppd(d, width)
+      bottom = K.snap(RPPD_TOP - RPPD_WIDTH)
+      ending = K.snap(RPPD_START + RPPD_LENGTH)
+      unless T.implant_clear?(T.snap(RPPD_START - RPPD_PAST), T.snap(ending + RPPD_PAST), width)
+        raise "rppd implant closer than #{T::IMPLANT_INSIDE} um to a cell side"
+      end
+      device = K.rppd(d.layout, RPPD_WIDTH, RPPD_LENGTH)
+      d.cell.insert(RBA::DCellInstArray.new(device, RBA::DTrans.new(RBA::DTrans::R90, ending, bottom)))
+
+      middle = (RPPD_NEAR + RPPD_FAR) / 2.0
+      half = (RPPD_FAR - RPPD_NEAR) / 2.0
+      y = K.snap(bottom + RPPD_WIDTH / 2.0)
+      near = K.snap(ending + middle)
+      far = K.snap(RPPD_START - middle)
+      {
+        near: [near, y],
+        far_box: [K.snap(far - half), K.snap(bottom + RPPD_INSET), K.snap(far + half), K.snap(RPPD_TOP - RPPD_INSET)],
+        implant_right: T.snap(ending + RPPD_PAST),
+      }
     end
 
     # --- cell ---------------------------------------------------------------
@@ -461,8 +505,8 @@ module Perivolt
       d = Drawing.new(layout, cell)
 
       lower = draw_lower_band(d)
-      draw_pair(d, lower)
       upper = draw_upper_band(d)
+      draw_pair(d, lower, upper)
       hold_upper_strap(d, lower[:vbn_x])
       draw_strips(d, width, upper[:s].min)
 
@@ -481,7 +525,7 @@ module Perivolt
       length = STRIPS.sum { |_, _, l| l }
       listed = crossings.sort.map { |x, net| "#{net} at x = #{format('%.2f', x)}" }.join(", ")
       puts "bias_ref: cell #{T.width_for_sites(SITES)} x #{T::CELL_HEIGHT} um, rsil #{format('%.1f', length)} um " \
-           "in #{STRIPS.size} strips, Metal2 across VDD: #{listed} -> #{path}"
+           "in #{STRIPS.size} strips, rppd #{RPPD_WIDTH} x #{RPPD_LENGTH} um, Metal2 across VDD: #{listed} -> #{path}"
       cell
     end
 

@@ -6,21 +6,21 @@
 .subckt bias_ref VBN IOUT VDD VSS
 
 * PMOS mirror, 1:1
-XMP1 VBN PG  VDD VDD sg13_lv_pmos w=10u l=1.5u ng=10
-XMP2 PG  PG  VDD VDD sg13_lv_pmos w=10u l=1.5u ng=10
+XMP1 VBN PG  VDD VDD sg13_lv_pmos w=20u l=2u ng=20
+XMP2 PG  PG  VDD VDD sg13_lv_pmos w=20u l=2u ng=20
 
 * NMOS pair, M2 four times M1, VBN diode on M1
-XM1  VBN VBN VSS VSS sg13_lv_nmos w=7.6u   l=2u ng=8
-XM2  PG  VBN S   VSS sg13_lv_nmos w=30.4u  l=2u ng=32
+XM1  VBN VBN VSS VSS sg13_lv_nmos w=7.6u   l=3.5u ng=8
+XM2  PG  VBN S   VSS sg13_lv_nmos w=30.4u  l=3.5u ng=32
 
-* rsil source resistor, four strips in series on the NWell
-XR1  S   R1  VDD rsil w=0.5u l=64.7u
-XR2  R1  R2  VDD rsil w=0.5u l=63.1u
-XR3  R2  R3  VDD rsil w=0.5u l=20.45u
-XR4  R3  VSS VDD rsil w=0.5u l=21.26u
+* Source resistor, two rsil strips on the NWell and an rppd that flattens
+* the temperature slope
+XR1  S   R1  VDD rsil w=0.5u l=102.4u
+XR2  R1  R2  VDD rsil w=0.5u l=100.9u
+XR3  R2  VSS VDD rppd w=1u   l=0.9u
 
 * Mirror output, a copy of M1
-XM5  IOUT VBN VSS VSS sg13_lv_nmos w=7.6u l=2u ng=8
+XM5  IOUT VBN VSS VSS sg13_lv_nmos w=7.6u l=3.5u ng=8
 
 * Start-up: X stays high until VBN turns MS2 on
 XMS1 X   VSS VDD VDD sg13_lv_pmos w=0.3u  l=4u
