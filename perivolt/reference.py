@@ -170,7 +170,7 @@ echo "high = $&v(g)"
 
 
 def hand_figure(core: Core, corner, folder: Path) -> Figure:
-    ohms = resistance(core, resistor.section(corner.process), corner.temp)
+    ohms = resistance(core, resistor.section(corner.res), corner.temp)
     degeneration = (1 - 1 / math.sqrt(core.ratio)) ** 2
 
     # Square law through two points of the diode

@@ -9,7 +9,7 @@ import re
 from .spice import SimulationError, models
 
 CARD_NOMINAL = 27.0
-SECTIONS     = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}
+SECTIONS     = {"typ", "wcs", "bcs"}
 SCALE        = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
@@ -23,10 +23,11 @@ def number(text: str) -> float:
         raise SimulationError(f"unreadable value {text!r}") from error
 
 
-def section(process: str) -> str:
-    if process not in SECTIONS:
-        raise SimulationError(f"no resistor section for process {process}")
-    return SECTIONS[process]
+# Library section of a corner's resistor setting
+def section(res: str) -> str:
+    if res not in SECTIONS:
+        raise SimulationError(f"no resistor section for res = {res}")
+    return f"res_{res}"
 
 
 # --- cards ----------------------------------------------------------------------

@@ -48,7 +48,9 @@ def corners(path: Path = LIMITS) -> dict[str, Corner]:
     found = {}
     for entry in read_limits(path).get("corner", []):
         try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                          entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"),
+                                          dict(entry.get("params", {})))
         except (KeyError, TypeError, ValueError) as error:
             raise SimulationError(f"{path}: corner {entry!r} is incomplete") from error
     if not found:
@@ -111,6 +113,7 @@ def spiceinit(folder: Path, sourcepath: bool = False) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return folder
+
 
 def parse(text: str, names: list[str]) -> dict[str, float]:
     figures = {}

@@ -56,7 +56,7 @@ def hand_swing(stage: Stage, core: reference.Core, reference_current: float, cor
     if not (math.isfinite(reference_current) and reference_current > 0):
         raise SimulationError(f"reference current {reference_current} is not a positive number")
     tail = reference_current * stage.tail_width / core.width
-    load = resistor.series(LOAD, stage.load_width, [stage.load_length], resistor.section(corner.process), corner.temp)
+    load = resistor.series(LOAD, stage.load_width, [stage.load_length], resistor.section(corner.res), corner.temp)
     return 2 * tail * load
 
 

@@ -12,7 +12,7 @@ from perivolt import spice
 def test_corners_follow_the_locked_limits():
     corners = spice.corners()
     assert corners["tt"] == spice.Corner("tt", "tt", 1.20, 25.0)
-    assert corners["ss"] == spice.Corner("ss", "ss", 1.08, 125.0)
+    assert corners["ss"] == spice.Corner("ss", "ss", 1.08, 125.0, "wcs", "wcs")
 
 
 def test_corners_garbled_file_fails(cases):

@@ -55,7 +55,7 @@ def test_series_refuses_empty_or_negative_strips(width, lengths):
         resistor.series("rppd", width, lengths, "res_typ", 25.0)
 
 
-def test_unknown_process_has_no_resistor_section():
+def test_unknown_resistor_setting_has_no_section():
     with pytest.raises(spice.SimulationError):
         resistor.section("nokit")
 
