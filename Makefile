@@ -21,7 +21,7 @@ LEF        := $(CELLS:%=build/lef/%.lef)
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 HELPERS    := $(wildcard layout/*.rb)
 
-.PHONY: all gds extract lef views reports test pytest signoff pending clean
+.PHONY: all gds extract lef views reports test pytest power signoff pending clean
 
 all: gds extract lef lib demo reports
 
@@ -66,17 +66,29 @@ views: $(LEF) $(DEMO_VIEW)
 
 # --- reports ----------------------------------------------------------------
 
-reports: reports/leakage.rst
+reports: reports/leakage.rst reports/power.rst
 
 reports/leakage.rst: $(EXTRACTED) perivolt/leakage.py perivolt/card.py perivolt/spice.py
 	$(PYTHON) -m perivolt.leakage --out $@
 
+# Timer power against the supply, on the committed Liberty views
+POWER_CODE := perivolt/power.py perivolt/liberty.py perivolt/spice.py
+
+reports/power.rst: build/power/power.rst
+	cp $< $@
+
 # --- checks -----------------------------------------------------------------
 
-test: pytest signoff
+test: pytest power signoff
 
 pytest: gds lef extract demo
 	$(PYTHON) -m pytest -q tests
+
+power: build/extracted/rx_cml.spice build/extracted/bias_ref.spice $(POWER_CODE)
+	$(PYTHON) -m perivolt.power --netlist build/extracted/rx_cml.spice --bias build/extracted/bias_ref.spice \
+	  --lib 'lib/perivolt_{corner}.lib' --jobs 4 --out build/power/power.rst
+
+build/power/power.rst: power
 
 signoff: gds lef lib demo
 	signoff run $(CONFIG)

@@ -507,11 +507,13 @@ def check_table(name: str, values: list[list[float]]) -> None:
                 raise LibertyError(f"{name}: entry ({row}, {column}) does not grow with load")
 
 
-# Both outputs switch in one event, so each output's energy table holds the
-# whole event: supply energy beyond the static current, less the CV2 that
-# a rail-to-rail view of the rising output's load would charge
+# Every output switches in each event, and a timer adds half C VDD squared
+# for each output transition, so each output's table holds its share of the
+# event's supply energy beyond the static current, less that half C VDD
+# squared. A constant-current cell then sums to its static power alone.
 def tables(cell: Cell, measured: dict, slews: tuple, loads: tuple, vdd: float) -> Tables:
     found = Tables()
+    share = 1 / len(cell.outputs)
     for arc in cell.arcs:
         for event in ("rise", "fall"):
             sense = direction(cell, arc.output, event)
@@ -527,7 +529,7 @@ def tables(cell: Cell, measured: dict, slews: tuple, loads: tuple, vdd: float) -
                                            f"at ({line}, {column})")
                     delays.append(edge.middle - result.inputs[(arc.related, event)].middle)
                     slews_out.append(edge.slew)
-                    energies.append(result.energy[event] * 1e6 - load * vdd ** 2)
+                    energies.append(share * result.energy[event] * 1e6 - load * vdd ** 2 / 2)
                 delay.append(delays)
                 transition.append(slews_out)
                 energy.append(energies)

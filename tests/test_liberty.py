@@ -270,7 +270,8 @@ def test_tables_hold_delay_slew_and_event_energy(cell):
     found = liberty.tables(cell, results, (0.06,), (2.0, 10.0), 1.2)
     assert found.delay[("A", "Y", "rise")] == [[pytest.approx(0.03), pytest.approx(0.05)]]
     assert found.transition[("A_N", "Y_N", "fall")] == [[pytest.approx(0.04), pytest.approx(0.07)]]
-    assert found.energy[("A", "Y", "rise")] == [[pytest.approx(1.0 - 2.0 * 1.44), pytest.approx(2.0 - 10.0 * 1.44)]]
+    assert found.energy[("A", "Y", "rise")] == [[pytest.approx(0.5 - 1.44), pytest.approx(1.0 - 7.2)]]
+    assert found.energy[("A_N", "Y_N", "fall")] == [[pytest.approx(0.5 - 1.44), pytest.approx(1.0 - 7.2)]]
 
 
 @pytest.mark.parametrize("first, second", [
