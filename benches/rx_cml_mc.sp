@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
-* rx_cml_mc.sp: input-referred offset of one mismatch sample
+* rx_cml_mc.sp: offset of one mismatch sample at both ends of VT
 * ---------------------------------------------------------------------------
 
-.param vt=0.9
+.param vt=0.87
 
 * Bias from bias_ref on its own supply, loaded as in the demonstrator
 Xbias VBN IOUT VDDB 0 bias_ref
@@ -21,10 +21,27 @@ Ea   A   CM D 0  0.5
 Ean  A_N CM D 0 -0.5
 
 .control
+alterparam vt = 0.87
+reset
 dc vd -0.06 0.06 0.0002
-let diff   = v(y) - v(y_n)
+let diff     = v(y) - v(y_n)
 let input_mv = v(d) * 1000
-meas dc vos_mv find input_mv when diff=0
+meas dc vos_low_mv find input_mv when diff=0
+set low = $&vos_low_mv
+
+alterparam vt = 0.93
+reset
+dc vd -0.06 0.06 0.0002
+let diff     = v(y) - v(y_n)
+let input_mv = v(d) * 1000
+meas dc vos_high_mv find input_mv when diff=0
+
+* One figure a sample, the end of VT farther from zero
+let vos_mv = vos_high_mv
+if abs($low) > abs(vos_high_mv)
+  let vos_mv = $low
+end
+echo "vos_mv = $&vos_mv"
 .endc
 
 .end

@@ -179,8 +179,8 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - minor
      - With ``VT`` up to 1.0 V and 150 mV on each leg the pad rises above VDD at ss, where the leakage rows do not look.
      - ``VT`` is 0.87 V to 0.93 V, so the top of a 300 mV leg stays at or below VDD at ss.
-     - ``term_d100_dc`` prints the resistance with ``VT`` at 0.87 V and at 0.93 V.
-       Not built yet: the ``rx_cml`` and demonstrator benches at both ends of ``VT``.
+     - ``term_d100_dc`` prints the resistance, and ``rx_cml_dc``, ``rx_cml_ac`` and ``rx_cml_mc`` their figures, with ``VT`` at 0.87 V and at 0.93 V in ``signoff run``.
+       Not built yet: the demonstrator benches at both ends of ``VT``, which come with ``cml2cmos``.
    * - 21
      - Abutment neighbour
      - minor
@@ -201,21 +201,38 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - ``bias_ref`` uses ``rsil`` in series with a short ``rppd``.
        The rows ``bias_ref_current`` (at −40 °C, 25 °C and 125 °C) and ``bias_ref_startup`` (at −40 °C and 125 °C) in ``signoff run``, at tt and ss.
        ``signoff sim signoff/perivolt.toml bias_ref_dc --corner tt,ss --at temp=-40,-20,0,25,50,75,100,125`` sweeps the current over the range (``doc/bias_ref.rst``, section 6).
-   * - 26
-     - Bias current cold
+   * - 24
+     - Energy of a two-output current-mode cell
+     - major
+     - The Liberty tables took C·VDD² off every edge of each output, so OpenSTA put the total power of ``rx_cml`` below its static power, while ngspice gives the same supply current toggling as static.
+     - Each output's table holds its share of the event's supply energy less the ½·C·VDD² that a timer adds for that output's transition.
+     - The power check ``python -m perivolt.power`` (``make power``, run by ``make test``) holds OpenSTA's total within 10% of the ngspice supply power at 10 fF and 60 fF on each output, at tt and ss, with its figures in ``reports/power.rst``.
+       ``tests/test_power.py`` holds OpenSTA's sum on a Liberty of known tables to a hand figure.
+       ``arcs`` in ``signoff run`` measures each pin's energy by another definition, and its item stays open under a ``tool:`` row of ``signoff/pending``.
      - major
      - The current row was judged only at each corner's own temperature, while ``bias_ref`` gave more than 60 µA at tt and −40 °C.
      - The row runs at −40 °C, 25 °C and 125 °C at tt and ss, a span of 1.5 over process and temperature.
        The redrawn core has ``rsil`` and a short ``rppd`` in series, which flattens the slope, and channel lengths of 3.5 µm.
      - The row ``bias_ref_current`` (bench ``bias_ref_dc``) in ``signoff run``, at all six points.
        The hand figure of ``python -m perivolt.reference`` is held to the extracted cell at tt and all three temperatures in ``tests/test_reference.py`` (``doc/bias_ref.rst``, section 9).
-   * - 36
-     - Bias spread at a second draw
+   * - 27
+     - CML outputs timed as logic
+     - major
+     - OpenSTA timed ``rx_cml`` ``Y`` into the kit flip-flop with positive slack, but ``Y`` swings only from about 0.8 V to 1.2 V and the flip-flop never captures a 0.
+     - ``rx_cml`` feeds only ``cml2cmos``, and its Verilog model drives X on both outputs when ``A`` equals ``A_N`` or either input is X or Z.
+     - ``tests/test_liberty.py`` simulates the generated model with Icarus Verilog over all four input pairs and with X and Z on each input.
+       The netlist guard ``python -m perivolt.netlist`` refuses an ``rx_cml`` output on a kit cell input, and ``tests/test_routed.py`` runs it on the demonstrator's routed netlist.
      - major
      - With 200 samples and another seed the spread of ``IOUT`` exceeded its row.
      - M1, M2 and M5 are drawn at L = 3.5 µm, and the PMOS mirror at 20/2 µm, with 1.75 and 2.7 times their former gate areas.
      - The row ``bias_ref_spread`` (bench ``bias_ref_mc``, 30 samples at tt) in ``signoff run``.
        The second draw ``signoff sim signoff/perivolt.toml bias_ref_mc --samples 200 --seed 20261220`` is a score beside it (``doc/bias_ref.rst``, section 7), to be repeated at each review.
+   * - 37
+     - Port buffers on CML outputs
+     - major
+     - The flow's ``buffer_ports`` step put ``sg13g2_buf_1`` on the block's ports, ``rx_cml``'s ``Y`` and ``Y_N`` among them, before the dont_touch script ran.
+     - The demonstrator sets ``DONT_BUFFER_PORTS = 1``, and tests of the block read the routed netlist ``6_final.v``, never the source Verilog.
+     - The netlist guard on ``6_final.v`` in ``tests/test_routed.py``, which fails on a buffer between an ``rx_cml`` output and a port.
 
 The fault that removes one segment's only contact from ``esd_dn_sq`` must fail LVS, and the fault that swaps the ``rx_cml`` inputs in layout and schematic must fail ``logic``.
 They belong to no finding.

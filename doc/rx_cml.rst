@@ -127,55 +127,61 @@ The demonstrator places every template cell between stripes.
 =========
 
 The figures below come from ``signoff run signoff/perivolt.toml`` on the extracted netlists, at the corners of the specification.
+The tt corner runs at 1.20 V and 25 °C, and the ss corner at 1.08 V and 125 °C with the kit's ``wcs`` resistor and capacitor sections.
 Every bench takes ``VBN`` from the extracted ``bias_ref`` on a supply of its own, with a second ``rx_cml`` on ``VBN`` as in the demonstrator.
-The swing bench sets the inputs to ``VT`` ± 150 mV in both orders and takes the difference of ``Y`` − ``Y_N``, at ``VT`` = 0.87 V and 0.93 V.
+Each bench runs with the inputs' common mode at both ends of ``VT``, 0.87 V and 0.93 V.
+The swing bench sets the inputs to ``VT`` ± 150 mV in both orders and takes the difference of ``Y`` − ``Y_N``.
 The capacitance bench drives one input with an AC signal at 1 GHz, holds the other, and loads each output with 10 fF.
-The offset bench sweeps the differential input and finds where ``Y`` equals ``Y_N``.
+The offset bench sweeps the differential input and finds where ``Y`` equals ``Y_N`` at each end, and gives the row the end that lies farther from zero in each sample.
 
-The table gives each row at both corners.
+The table gives each row at both corners, with the figure at ``VT`` = 0.87 V first.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Row
-     - tt
-     - ss
+     - tt, 1.20 V, 25 °C
+     - ss, 1.08 V, 125 °C
      - Limit
-   * - Differential swing at ``VT`` = 0.87 V and 0.93 V (V peak to peak)
+   * - Differential swing (V peak to peak)
      - 0.753, 0.757
      - 0.602, 0.605
      - 0.5 to 0.9
-   * - Supply current at ``VT`` = 0.87 V and 0.93 V (µA)
+   * - Supply current (µA)
      - 107.7, 108.6
      - 82.8, 83.9
      - at most 500
-   * - Input capacitance of ``A`` and ``A_N`` at 1 GHz (fF)
-     - 15.96, 15.95
-     - 16.09, 16.08
+   * - Input capacitance of ``A`` at 1 GHz (fF)
+     - 16.08, 15.91
+     - 16.58, 15.69
+     - at most 25
+   * - Input capacitance of ``A_N`` at 1 GHz (fF)
+     - 16.07, 15.90
+     - 16.57, 15.68
      - at most 25
    * - Input offset, mean ± 3σ of 60 samples (mV)
-     - −9.85 to 9.69
+     - −9.86 to 9.69
      - tt only
      - −15 to 15
 
-The same capacitance bench prints the small-signal gain and bandwidth from ``A``, ``A_N`` to ``Y``, ``Y_N`` into the 10 fF loads.
+The same capacitance bench prints the small-signal gain and bandwidth from ``A``, ``A_N`` to ``Y``, ``Y_N`` into the 10 fF loads, again at 0.87 V first.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - Figure
-     - tt
-     - ss
+     - tt, 1.20 V, 25 °C
+     - ss, 1.08 V, 125 °C
    * - Differential gain at 1 MHz (dB)
-     - 4.66
-     - 2.01
+     - 4.65, 4.66
+     - 1.96, 2.03
    * - −3 dB bandwidth (GHz)
-     - 3.09
-     - 2.89
+     - 3.09, 3.10
+     - 2.89, 2.90
 
-The offset samples have σ = 3.26 mV.
+The offset samples have σ = 3.26 mV, and the two ends of ``VT`` move each sample's offset by less than 0.02 mV.
 The gain at ss is low because the pair carries 23% less current there while its input range stays the same, but the full 300 mV input still switches most of the tail to one side.
 
 6 Timing
@@ -254,9 +260,25 @@ The Liberty pin capacitance of ``A`` and ``A_N`` is 21.4 fF at tt and 20.5 fF at
 It is the charge over the full 300 mV input swing, which includes the Miller charge as the outputs swing, and it is larger than the small-signal figure of the row at 1 GHz.
 The static supply current is the cell's leakage in the Liberty view, 108.2 µA at tt and 83.4 µA at ss.
 ``cells/rx_cml/rx_cml.v`` is generated from the tt library by ``perivolt/verilog.py``, and its ``specify`` delays are the entries at 45 ps and 10 fF.
+Its ports follow the schematic's order, and it drives X on both outputs when ``A`` equals ``A_N`` or either input is X or Z.
 ``signoff run`` re-simulates the tables in its ``arcs`` check and the function in its ``logic`` check, through the same fixture.
 
-7 Hand check
+7 Power
+=======
+
+The cell draws the same supply current whether it switches or not, so its switching energy from the supply is near zero.
+A timer adds ½·C·VDD² for each output transition as switching power, and both outputs switch in every event.
+Each output's ``rise_power`` and ``fall_power`` table therefore holds half of the event's supply energy beyond the static current, less ½·C·VDD² of its own load.
+A timer's total for the cell then equals its static power, as the supply does.
+
+``make power`` runs ``python -m perivolt.power``, which sets both inputs toggling once every 1 ns in OpenSTA's ``report_power`` on the committed Liberty views and compares the total with the average supply power of the extracted cell in ngspice over the same input.
+Each point must hold within 10%, and ``make test`` fails otherwise.
+``reports/power.rst`` gives the four points, with the timer's internal, switching and leakage parts beside the ngspice figure.
+
+``arcs`` in ``signoff run`` compares each output pin's ``rise_power`` plus ``fall_power`` with its own ngspice figure, the energy from the supplies less leakage and the load's C·VDD² where the supplies charge it.
+At 2 fF on ``Y`` at tt it reads −2.883 fJ in the table and −5.755 fJ in ngspice, twice the table's figure, and the item passed.
+
+8 Hand check
 ============
 
 With the tail switched fully to one side, one output sits at VDD and the other one tail current times one load below it.
@@ -268,7 +290,7 @@ The pair does not switch fully at ±150 mV, and the tail carries less than twice
 ``python -m perivolt.swing --iref-ua 54.71`` gives the hand figure, and ``tests/test_swing.py`` holds it within 20% of the swing bench on the extracted cells at tt.
 At ss ``python -m perivolt.swing --corner ss --iref-ua 42.78`` gives 0.702 V, 16.6% over.
 
-8 Faults
+9 Faults
 ========
 
 Two planted faults in ``tests/faults/`` change the layout and the schematic together, and ``signoff run`` applies each to a copy of the project.
@@ -285,11 +307,14 @@ Two planted faults in ``tests/faults/`` change the layout and the schematic toge
      - caught, ``Y`` stays at 1.19 V after ``A`` = 0 and ``A_N`` = 1 at tt, where the model says 0
    * - XMA narrowed by 10%
      - ``rx_cml_offset``
-     - caught, mean ± 3σ from 1.25 mV to 23.04 mV
+     - caught, mean ± 3σ from 1.29 mV to 23.07 mV
 
-9 Use in a block
+10 Use in a block
 ================
 
 ``VBN`` must come from ``bias_ref`` or from another mirror of the same length, because the tail's width ratio holds only at equal length.
 The next stage sees an output that swings from VDD down to about VDD − 0.38 V at tt and VDD − 0.30 V at ss.
+A kit cell on ``Y`` or ``Y_N`` never sees a logic 0, so the outputs feed only ``cml2cmos``.
+``python -m perivolt.netlist`` refuses a routed netlist in which an ``rx_cml`` output reaches a kit cell's input, and ``tests/test_routed.py`` runs it on the demonstrator.
+A block built with OpenROAD-flow-scripts sets ``DONT_BUFFER_PORTS = 1``, because the flow's port buffering otherwise puts a kit buffer on every output port.
 The ``Liberty`` view times the cell with thresholds at 50% of that swing, and a block timer must use the cell's own thresholds.
