@@ -113,8 +113,10 @@ build/lib/perivolt_%.lib: build/extracted/rx_cml.spice build/extracted/bias_ref.
 	  --layout build/gds/rx_cml.gds --extracted 'build/extracted/{cell}.spice' \
 	  --layouts 'build/gds/{cell}.gds' --out $@
 
-$(LIB_MODEL): build/lib/perivolt_tt.lib perivolt/verilog.py
-	$(PYTHON) -m perivolt.verilog --lib $< --cell rx_cml --out $@
+# The legal pair comes from the configuration, the port order from the schematic
+$(LIB_MODEL): build/lib/perivolt_tt.lib $(LIB_CONFIG) cells/rx_cml/rx_cml.spice perivolt/verilog.py perivolt/liberty.py
+	$(PYTHON) -m perivolt.verilog --lib $< --config $(LIB_CONFIG) --schematic cells/rx_cml/rx_cml.spice \
+	  --cell rx_cml --out $@
 
 # Copy the rebuilt Liberty and Verilog over the committed ones
 views: lib-views

@@ -9,6 +9,7 @@ Perivolt rx_cml input buffer
 It is a current-mode buffer with an NMOS input pair, ``rppd`` loads to VDD and a tail current set by the bias rail ``VBN``.
 It takes the terminated differential input on ``A`` and ``A_N`` and drives ``Y`` and ``Y_N`` with a reduced swing below VDD.
 ``Y`` follows ``A`` and ``Y_N`` follows ``A_N``.
+The outputs feed only ``cml2cmos`` and never a kit cell, whose input would not read their low level as a 0.
 The inputs are legal only as a complementary pair, and the input common mode is the termination's ``VT``, from 0.87 V to 0.93 V, with at most 300 mV peak to peak on each leg.
 The cell sits on the row template of ``doc/template.rst`` beside ``term_d100`` and takes its tail bias from ``bias_ref``.
 
@@ -254,6 +255,8 @@ The Liberty pin capacitance of ``A`` and ``A_N`` is 21.4 fF at tt and 20.5 fF at
 It is the charge over the full 300 mV input swing, which includes the Miller charge as the outputs swing, and it is larger than the small-signal figure of the row at 1 GHz.
 The static supply current is the cell's leakage in the Liberty view, 108.2 µA at tt and 83.4 µA at ss.
 ``cells/rx_cml/rx_cml.v`` is generated from the tt library by ``perivolt/verilog.py``, and its ``specify`` delays are the entries at 45 ps and 10 fF.
+The model drives X on both outputs unless ``A`` and ``A_N`` are a complementary 0 and 1, the legal pair of the cell's entry in ``signoff/perivolt.toml``, and its ports follow the schematic's ``.subckt`` line.
+``python -m perivolt.netlist`` refuses a gate netlist in which ``Y`` or ``Y_N`` reaches a kit cell input directly.
 ``signoff run`` re-simulates the tables in its ``arcs`` check and the function in its ``logic`` check, through the same fixture.
 
 7 Hand check

@@ -2,15 +2,18 @@
 
 `timescale 1ns / 1ps
 
-module rx_cml (A, A_N, VBN, Y, Y_N);
+module rx_cml (A, A_N, Y, Y_N, VBN);
   input  A;
   input  A_N;
-  input  VBN;
   output Y;
   output Y_N;
+  input  VBN;
 
-  assign Y   = A;
-  assign Y_N = A_N;
+  // X off the legal pair
+  wire legal = (A ^ A_N) === 1'b1;
+
+  assign Y   = legal ? A   : 1'bx;
+  assign Y_N = legal ? A_N : 1'bx;
 
   // cell_rise and cell_fall at 0.045 ns input slew and 10 fF load,
   // row 5 and column 5 of each table
