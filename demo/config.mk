@@ -47,4 +47,5 @@ export PERIVOLT_CROSS_PITCH   = 151.2
 
 # --- place and route --------------------------------------------------------
 
+export DONT_BUFFER_PORTS    = 1
 export PRE_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/analog_nets.tcl

@@ -209,6 +209,16 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
        The redrawn core has ``rsil`` and a short ``rppd`` in series, which flattens the slope, and channel lengths of 3.5 µm.
      - The row ``bias_ref_current`` (bench ``bias_ref_dc``) in ``signoff run``, at all six points.
        The hand figure of ``python -m perivolt.reference`` is held to the extracted cell at tt and all three temperatures in ``tests/test_reference.py`` (``doc/bias_ref.rst``, section 9).
+   * - 27
+     - CML outputs timed as logic
+     - major
+     - OpenSTA timed ``rx_cml`` ``Y`` into the ``D`` pin of ``sg13g2_dfrbp_1`` with positive slack, while ``Y`` swings only between CML levels and the flip-flop never captured a 0 in ngspice at 1 Gb/s.
+     - ``rx_cml`` feeds only ``cml2cmos``.
+       Its Verilog model drives X on both outputs unless ``A`` and ``A_N`` form the legal pair, and a netlist check refuses an ``rx_cml`` output on a kit cell input.
+     - ``python -m perivolt.netlist`` reads a gate netlist through Yosys and fails on any kit cell input that ``Y`` or ``Y_N`` reaches directly.
+       ``tests/test_netlist.py`` runs it on small netlists, among them ``Y`` on ``sg13g2_buf_1`` and ``Y_N`` on the ``D`` pin of ``sg13g2_dfrbp_1``, which must fail.
+       ``tests/test_liberty.py`` simulates the generated model in Icarus Verilog over all four input pairs and with X and Z on each input.
+       Not built yet: ``cml2cmos``, which the netlist cases stand in for with a black box.
    * - 36
      - Bias spread at a second draw
      - major
@@ -216,6 +226,12 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - M1, M2 and M5 are drawn at L = 3.5 µm, and the PMOS mirror at 20/2 µm, with 1.75 and 2.7 times their former gate areas.
      - The row ``bias_ref_spread`` (bench ``bias_ref_mc``, 30 samples at tt) in ``signoff run``.
        The second draw ``signoff sim signoff/perivolt.toml bias_ref_mc --samples 200 --seed 20261220`` is a score beside it (``doc/bias_ref.rst``, section 7), to be repeated at each review.
+   * - 37
+     - Port buffers on CML outputs
+     - major
+     - The flow's ``buffer_ports`` step put ``sg13g2_buf_1`` on the block's ports, ``rx_cml``'s ``Y`` and ``Y_N`` among them, while the source Verilog shows none.
+     - ``DONT_BUFFER_PORTS = 1`` in ``demo/config.mk``, and tests of the block read its routed netlist.
+     - ``tests/test_routed.py`` runs ``perivolt/netlist.py`` on the routed ``6_final.v`` of the demonstrator.
 
 The fault that removes one segment's only contact from ``esd_dn_sq`` must fail LVS, and the fault that swaps the ``rx_cml`` inputs in layout and schematic must fail ``logic``.
 They belong to no finding.
