@@ -208,7 +208,9 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - Each output's table holds its share of the event's supply energy less the ½·C·VDD² that a timer adds for that output's transition.
      - The power check ``python -m perivolt.power`` (``make power``, run by ``make test``) holds OpenSTA's total within 10% of the ngspice supply power at 10 fF and 60 fF on each output, at tt and ss, with its figures in ``reports/power.rst``.
        ``tests/test_power.py`` holds OpenSTA's sum on a Liberty of known tables to a hand figure.
-       ``arcs`` in ``signoff run`` measures each pin's energy by another definition, and its item stays open under a ``tool:`` row of ``signoff/pending``.
+       ``arcs`` in ``signoff run`` takes each pin's energy by another definition, which gives twice the table's figure, and its item passed (``doc/rx_cml.rst``, section 7).
+   * - 26
+     - Bias current cold
      - major
      - The current row was judged only at each corner's own temperature, while ``bias_ref`` gave more than 60 µA at tt and −40 °C.
      - The row runs at −40 °C, 25 °C and 125 °C at tt and ss, a span of 1.5 over process and temperature.
@@ -218,10 +220,15 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
    * - 27
      - CML outputs timed as logic
      - major
-     - OpenSTA timed ``rx_cml`` ``Y`` into the kit flip-flop with positive slack, but ``Y`` swings only from about 0.8 V to 1.2 V and the flip-flop never captures a 0.
-     - ``rx_cml`` feeds only ``cml2cmos``, and its Verilog model drives X on both outputs when ``A`` equals ``A_N`` or either input is X or Z.
-     - ``tests/test_liberty.py`` simulates the generated model with Icarus Verilog over all four input pairs and with X and Z on each input.
-       The netlist guard ``python -m perivolt.netlist`` refuses an ``rx_cml`` output on a kit cell input, and ``tests/test_routed.py`` runs it on the demonstrator's routed netlist.
+     - OpenSTA timed ``rx_cml`` ``Y`` into the ``D`` pin of ``sg13g2_dfrbp_1`` with positive slack, while ``Y`` swings only between CML levels and the flip-flop never captured a 0 in ngspice at 1 Gb/s.
+     - ``rx_cml`` feeds only ``cml2cmos``.
+       Its Verilog model drives X on both outputs unless ``A`` and ``A_N`` form the legal pair, and a netlist check refuses an ``rx_cml`` output on a kit cell input.
+     - ``python -m perivolt.netlist`` reads a gate netlist through Yosys and fails on any kit cell input that ``Y`` or ``Y_N`` reaches directly.
+       ``tests/test_netlist.py`` runs it on small netlists, among them ``Y`` on ``sg13g2_buf_1`` and ``Y_N`` on the ``D`` pin of ``sg13g2_dfrbp_1``, which must fail.
+       ``tests/test_liberty.py`` simulates the generated model in Icarus Verilog over all four input pairs and with X and Z on each input.
+       Not built yet: ``cml2cmos``, which the netlist cases stand in for with a black box.
+   * - 36
+     - Bias spread at a second draw
      - major
      - With 200 samples and another seed the spread of ``IOUT`` exceeded its row.
      - M1, M2 and M5 are drawn at L = 3.5 µm, and the PMOS mirror at 20/2 µm, with 1.75 and 2.7 times their former gate areas.
@@ -230,9 +237,9 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
    * - 37
      - Port buffers on CML outputs
      - major
-     - The flow's ``buffer_ports`` step put ``sg13g2_buf_1`` on the block's ports, ``rx_cml``'s ``Y`` and ``Y_N`` among them, before the dont_touch script ran.
-     - The demonstrator sets ``DONT_BUFFER_PORTS = 1``, and tests of the block read the routed netlist ``6_final.v``, never the source Verilog.
-     - The netlist guard on ``6_final.v`` in ``tests/test_routed.py``, which fails on a buffer between an ``rx_cml`` output and a port.
+     - The flow's ``buffer_ports`` step put ``sg13g2_buf_1`` on the block's ports, ``rx_cml``'s ``Y`` and ``Y_N`` among them, while the source Verilog shows none.
+     - ``DONT_BUFFER_PORTS = 1`` in ``demo/config.mk``, and tests of the block read its routed netlist.
+     - ``tests/test_routed.py`` runs ``perivolt/netlist.py`` on the routed ``6_final.v`` of the demonstrator.
 
 The fault that removes one segment's only contact from ``esd_dn_sq`` must fail LVS, and the fault that swaps the ``rx_cml`` inputs in layout and schematic must fail ``logic``.
 They belong to no finding.
