@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from perivolt import spice  # noqa: E402
+from perivolt import liberty, spice  # noqa: E402
 
 
 @pytest.fixture
@@ -21,6 +21,22 @@ def root():
 @pytest.fixture
 def cases():
     return ROOT / "tests" / "cases"
+
+
+# rx_cml entry of the characteriser cases, and its typical corner
+@pytest.fixture
+def config(cases):
+    return liberty.read_config(cases / "liberty_config.toml")
+
+
+@pytest.fixture
+def cell(config):
+    return liberty.cell(config)
+
+
+@pytest.fixture
+def typical(config):
+    return liberty.corner(config, "tt")
 
 
 # Start-up file like signoff's, with the kit's model folder for a header's .lib

@@ -22,21 +22,6 @@ PORTS = ["A", "A_N", "Y", "Y_N", "VBN", "VDD", "VSS"]
 
 
 @pytest.fixture
-def config(cases):
-    return liberty.read_config(cases / "liberty_config.toml")
-
-
-@pytest.fixture
-def cell(config):
-    return liberty.cell(config)
-
-
-@pytest.fixture
-def typical(config):
-    return liberty.corner(config, "tt")
-
-
-@pytest.fixture
 def rows(cases):
     return liberty.read_config(cases / "liberty_rows.toml")
 

@@ -13,21 +13,6 @@ from perivolt.power import Point, Timer
 PORTS = ["A", "A_N", "Y", "Y_N", "VBN"]
 
 
-@pytest.fixture
-def config(cases):
-    return liberty.read_config(cases / "liberty_config.toml")
-
-
-@pytest.fixture
-def cell(config):
-    return liberty.cell(config)
-
-
-@pytest.fixture
-def typical(config):
-    return liberty.corner(config, "tt")
-
-
 def point(total, supply, corner="tt", load=10.0):
     return Point(corner, load, Timer(0.0, 0.0, total, total), supply)
 
