@@ -2,13 +2,16 @@
 # Makefile: Perivolt layouts, extraction, views and sign-off
 # ---------------------------------------------------------------------------
 
+include layout/template.mk
+
 BLOCKS     := esd_dn_sq esd_dn_lin
 ROW_CELLS  := term_d100 bias_ref rx_cml
 CELLS      := $(BLOCKS) $(ROW_CELLS)
-SITE       := PerivoltSlot
+SITE       := $(TEMPLATE_SITE_NAME)
 CONFIG     := signoff/perivolt.toml
 PDK_ROOT   ?= /opt/pdk
 KIT        := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+KIT_RULES  := $(KIT)/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 PYTHON     ?= python3
 KLAYOUT    ?= klayout
 MAGIC      ?= magic
@@ -19,7 +22,7 @@ export KLAYOUT_PATH := $(KIT)/klayout
 GDS        := $(CELLS:%=build/gds/%.gds)
 LEF        := $(CELLS:%=build/lef/%.lef)
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
-HELPERS    := $(wildcard layout/*.rb)
+HELPERS    := $(wildcard layout/*.rb) layout/template.mk $(KIT_RULES)
 
 .PHONY: all gds extract lef views reports test pytest signoff pending clean
 

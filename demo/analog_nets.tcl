@@ -4,11 +4,12 @@
 
 # Shield these nets from repair, which after global routing stopped with
 # RSZ-0074 on VT, a net that reaches both terminations
-set analog_pins {INP INN VT VBN IOUT A A_N Y Y_N}
+set analog_pins   {INP INN VT VBN IOUT A A_N Y Y_N}
+set template_site $::env(TEMPLATE_SITE_NAME)
 
 foreach instance [[ord::get_db_block] getInsts] {
     set site [[$instance getMaster] getSite]
-    if {$site eq "NULL" || [$site getName] ne "PerivoltSlot"} {
+    if {$site eq "NULL" || [$site getName] ne $template_site} {
         continue
     }
 

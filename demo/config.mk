@@ -14,9 +14,15 @@ SITE_LEF      ?= $(PERIVOLT_HOME)/lef/perivolt_site.lef
 ROW_LEF       ?= $(ROW_CELLS:%=$(PERIVOLT_HOME)/build/lef/%.lef)
 ROW_GDS       ?= $(ROW_CELLS:%=$(PERIVOLT_HOME)/build/gds/%.gds)
 
+include $(PERIVOLT_HOME)/layout/template.mk
+
 export ADDITIONAL_LEFS  = $(SITE_LEF) $(ROW_LEF)
 export ADDITIONAL_GDS   = $(ROW_GDS)
-export ADDITIONAL_SITES = PerivoltSlot
+export ADDITIONAL_SITES = $(TEMPLATE_SITE_NAME)
+
+# Hand the Tcl hooks the template numbers that they read
+export TEMPLATE_SITE_NAME TEMPLATE_KIT_SITE TEMPLATE_SITE_WIDTH TEMPLATE_CELL_HEIGHT
+export TEMPLATE_RAIL_LAYER TEMPLATE_RAIL_WIDTH TEMPLATE_TRACK_LAYERS TEMPLATE_TRACK_PITCH
 
 # --- sources ----------------------------------------------------------------
 

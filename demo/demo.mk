@@ -16,7 +16,7 @@ DEMO_LEF     := $(DEMO_RESULTS)/perivolt_demo.lef
 DEMO_VIEW    := build/lef/perivolt_demo.lef
 
 DEMO_VIEWS   := lef/perivolt_site.lef $(ROW_CELLS:%=build/lef/%.lef) $(ROW_CELLS:%=build/gds/%.gds)
-DEMO_SOURCES := $(wildcard demo/*.v demo/*.sdc demo/*.tcl demo/*.mk)
+DEMO_SOURCES := $(wildcard demo/*.v demo/*.sdc demo/*.tcl demo/*.mk) layout/template.mk
 
 .PHONY: demo
 

@@ -30,7 +30,7 @@ set stripe_margin 1.0
 proc core_rows {block} {
     set rows {}
     foreach row [$block getRows] {
-        if {[[$row getSite] getName] eq "CoreSite"} {
+        if {[[$row getSite] getName] eq $::env(TEMPLATE_KIT_SITE)} {
             lappend rows [list [lindex [$row getOrigin] 1] $row]
         }
     }
@@ -55,14 +55,14 @@ proc slot_row {rows slot} {
 proc check_slot_site {block row slot} {
     set y [lindex [$row getOrigin] 1]
     foreach other [$block getRows] {
-        if {[[$other getSite] getName] eq "PerivoltSlot" && [lindex [$other getOrigin] 1] == $y} {
+        if {[[$other getSite] getName] eq $::env(TEMPLATE_SITE_NAME) && [lindex [$other getOrigin] 1] == $y} {
             if {[$other getOrient] ne "R0"} {
-                error "slot $slot lies on an [$other getOrient] PerivoltSlot row"
+                error "slot $slot lies on an [$other getOrient] $::env(TEMPLATE_SITE_NAME) row"
             }
             return
         }
     }
-    error "slot $slot has no PerivoltSlot row"
+    error "slot $slot has no $::env(TEMPLATE_SITE_NAME) row"
 }
 
 # --- stripe keep-outs -------------------------------------------------------

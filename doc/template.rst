@@ -8,7 +8,10 @@ Perivolt row template
 The receiver-side cells ``term_d100``, ``bias_ref``, ``rx_cml`` and ``cml2cmos`` share one double-height row template in IHP SG13G2.
 Channels stack on it, and the cells place and route beside the kit's standard cells.
 This datasheet restates the template numbers of Perivolt Architecture, section 2, and describes what the template draws.
-``layout/template.rb`` holds the numbers that cell scripts read and draws the parts that every row cell shares.
+``layout/template.mk`` holds the numbers as Make variables, one a line.
+``layout/template.rb`` reads them for the cell scripts and draws the parts that every row cell shares, and ``perivolt/template.py`` reads them for the Python checks.
+The top Makefile and the demonstrator's ``config.mk`` include the file directly.
+Kit rule values come from the kit's own rule table, which ``Perivolt::Kit.rule`` reads by the names that the kit's decks use.
 ``term_d100``, ``bias_ref`` and ``rx_cml`` are drawn on it.
 The ESD cells are blocks and do not use the template.
 
@@ -138,7 +141,9 @@ Devices and upper metal keep to these bands.
    * - PMOS devices and resistors
      - inside the NWell band
    * - Rail bands
-     - Metal2 to Metal5 keep 0.50 µm clear of each rail centre line
+     - Via1 to Via4 and Metal2 to Metal4 keep 0.50 µm clear of each rail centre line, and Metal5 keeps 0.60 µm
+   * - Upper layers
+     - TopVia1 and above stay out of the cell
 
 The NMOS band ends 0.31 µm short of the NWell, which keeps the NWell spacing and leaves room for a kit-style tap.
 An NMOS gate keeps 0.30 µm from the tap's pSD (pSD.j), and that pSD ends 0.18 µm from the rail centre, so gates start 0.48 µm from it.
@@ -212,7 +217,7 @@ The demonstrator in ``demo/`` is the reference use, and it supplies the settings
      - Value in the demonstrator
      - Reason
    * - ``ADDITIONAL_SITES``
-     - ``PerivoltSlot``
+     - ``PerivoltSlot``, from ``layout/template.mk``
      - adds the project's site to the OpenROAD-flow-scripts rows
    * - ``CORE_AREA``
      - lower edge on a whole slot, height a whole number of slots
@@ -241,3 +246,4 @@ With a 1.0 µm margin on each side of a stripe, a template cell of up to 33.6 µ
 The demonstrator's own grid spaces them 113.4 µm apart, which leaves 109.2 µm for template cells.
 Its TopMetal2 stripes run along the rows and drop no vias to them, so they keep a spacing of 75.6 µm.
 ``config.mk`` exports the stripe offset, pitch and width once, and both ``demo/pdn.tcl`` and ``demo/place_rows.tcl`` read them.
+It also exports the template's site names, rail layer and width, slot height and track layers and pitch, which the Tcl hooks read from the environment.

@@ -35,7 +35,7 @@ module Perivolt
         @width, @length, @columns, @rows, @gap = width, length, columns, rows, gap
         @side_space = (gap - TIE) / 2.0
         if side_space < K::ACTIV_SPACE - 1e-9
-          raise "gap #{gap} leaves #{side_space} um from N+ to p+, under Act.b"
+          raise "gap #{gap} leaves #{side_space} um from N+ to p+, under Act.b and pSD.d plus pSD.c1"
         end
       end
 
@@ -152,25 +152,26 @@ module Perivolt
           pad = RBA::DBox.new(x + contacts.left, y + contacts.bottom, x + contacts.right, y + contacts.top)
           pad = pad.enlarged(PAD_ENCLOSE, PAD_ENCLOSE)
           cell.shapes(layer.(:metal1)).insert(pad)
-          inset = K::VIA_ENDCAP + K::VIA_SIZE / 2.0
+          inset = K::VIA_ENDCAP + K::VIA1_SIZE / 2.0
           K.cut_centres(pad.bottom + inset, pad.top - inset, CUT_PITCH).each do |v|
-            K.square(cell, layer.(:via1), centre, v, K::VIA_SIZE)
+            K.square(cell, layer.(:via1), centre, v, K::VIA1_SIZE)
             lowest = v if lowest.nil? || v < lowest
           end
         end
-        reach = K::VIA_SIZE / 2.0 + K::VIA_ENDCAP
-        K.box(cell, layer.(:metal2), centre - STRAP / 2.0, lowest - reach, centre + STRAP / 2.0, plan.pad_via_y + reach)
-        K.square(cell, layer.(:via2), centre, plan.pad_via_y, K::VIA_SIZE)
+        below = K::VIA1_SIZE / 2.0 + K::VIA_ENDCAP
+        above = K::VIA2_SIZE / 2.0 + K::VIA_ENDCAP
+        K.box(cell, layer.(:metal2), centre - STRAP / 2.0, lowest - below, centre + STRAP / 2.0, plan.pad_via_y + above)
+        K.square(cell, layer.(:via2), centre, plan.pad_via_y, K::VIA2_SIZE)
       end
 
       # VSS strap on the lower ring
       ring_y = MARGIN + RING / 2.0
       left, right = MARGIN + K::VIA_ENDCAP, plan.ring_right - K::VIA_ENDCAP
       K.box(cell, layer.(:metal2), left, ring_y - VSS_STRAP / 2.0, right, ring_y + VSS_STRAP / 2.0)
-      inset = K::VIA_ENDCAP + K::VIA_SIZE / 2.0 + K::GRID * 2
+      inset = K::VIA_ENDCAP + [K::VIA1_SIZE, K::VIA2_SIZE].max / 2.0 + K::GRID * 2
       K.cut_centres(left + inset, right - inset, CUT_PITCH).each do |x|
-        K.square(cell, layer.(:via1), x, ring_y, K::VIA_SIZE)
-        K.square(cell, layer.(:via2), x, ring_y, K::VIA_SIZE)
+        K.square(cell, layer.(:via1), x, ring_y, K::VIA1_SIZE)
+        K.square(cell, layer.(:via2), x, ring_y, K::VIA2_SIZE)
       end
 
       # Metal3 pins

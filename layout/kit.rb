@@ -3,6 +3,8 @@
 # kit.rb: SG13G2 layers, rules and PCell placement
 # ---------------------------------------------------------------------------
 
+require "json"
+
 module Perivolt
   module Kit
 
@@ -28,14 +30,49 @@ module Perivolt
       boundary:    [189, 4],
     }
 
+    # --- rule table ---------------------------------------------------------
+
+    RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+    # Read the table that the kit's own decks read, so that every rule
+    # value comes from the kit
+    def self.rules
+      @rules ||= begin
+        root = ENV.fetch("PDK_ROOT", "")
+        raise "PDK_ROOT is not set, so the kit's rule table can't be found" if root.empty?
+        path = File.join(root, RULE_TABLE)
+        raise "#{path}: no such file, the kit's rule table is missing" unless File.file?(path)
+        begin
+          table = JSON.parse(File.read(path))
+        rescue JSON::ParserError => error
+          raise "#{path}: unreadable rule table (#{error.message.lines.first.strip})"
+        end
+        raise "#{path}: no drc_rules table" unless table.is_a?(Hash) && table["drc_rules"].is_a?(Hash)
+        table["drc_rules"]
+      end
+    end
+
+    # Name a rule as the kit's decks do, V1_a for V1.a and Vn_a for V2.a
+    def self.rule(name)
+      value = rules.fetch(name) { raise ArgumentError, "#{name} is not in the kit's rule table" }
+      raise ArgumentError, "rule #{name} is #{value.inspect}, not a number" unless value.is_a?(Numeric)
+      value.to_f
+    end
+
     # --- rules used by the generators (um) ----------------------------------
 
-    GRID              = 0.005
-    ACTIV_SPACE       = 0.21   # Act.b, also pSD.d plus pSD.c1
-    PSD_ENCLOSE       = 0.03   # pSD.c1
-    CONT_SIZE         = 0.16   # Cnt.a
-    VIA_SIZE          = 0.19   # V1.a, V2.a
-    VIA_ENDCAP        = 0.05   # V1.c1, M2.c1, V2.c1, M3.c1
+    GRID              = rule("grid")
+    PSD_ENCLOSE       = rule("pSD_c1")
+    CONT_SIZE         = rule("Cnt_a")
+    VIA1_SIZE         = rule("V1_a")
+    VIA2_SIZE         = rule("Vn_a")
+
+    # Keep N+ Activ from p+ Activ by Act.b and from its pSD by pSD.d
+    ACTIV_SPACE       = [rule("Act_b"), (rule("pSD_d") + PSD_ENCLOSE).round(3)].max
+
+    # Take the endcap of Metal1 and Metal2 over their vias. The table has no
+    # M2.c1 or M3.c1, and the kit's maximal deck checks both at this value.
+    VIA_ENDCAP        = [rule("V1_c1"), rule("Vn_c1")].max
 
     # --- library ------------------------------------------------------------
 

@@ -12,35 +12,40 @@ module Perivolt
     K = Perivolt::Kit
     T = Perivolt::Template
 
-    # Keep NMOS Activ 0.34 um inside each side, pSD.d clear of a neighbour's
-    # pSD that reaches 0.16 um past its side
-    ACTIV_INSIDE = 0.34
+    # Keep NMOS Activ pSD.d clear of a neighbour's pSD, which reaches
+    # 0.16 um past its side
+    NEIGHBOUR_PSD = 0.16
+    ACTIV_INSIDE  = T.snap(NEIGHBOUR_PSD + K.rule("pSD_d"))
 
     NMOS_FINGER  = T.snap(T::NMOS_BAND_FAR - T::NMOS_GATE_NEAR)
+
+    # --- rules (um) ---------------------------------------------------------
+
+    CONTACT      = K::CONT_SIZE
+    CONTACT_CAP  = K.rule("M1_c1")
+    TAB_ENCLOSE  = K.rule("Cnt_d")
+    POLY_SPACE   = K.rule("Gat_b")
+    POLY_ACTIV   = K.rule("Gat_d")
+    ACTIV_GAP    = K.rule("Act_b")
 
     # --- PCell geometry (um) ------------------------------------------------
 
     COLUMN       = 0.30   # source or drain Activ
     GATE_GAP     = 0.04   # column edge to gate
     COLUMN_METAL = 0.16
-    CONTACT      = 0.16
-    CONTACT_CAP  = 0.05   # M1.c1
-    TAB_ENCLOSE  = 0.07   # Cnt.d
-    POLY_SPACE   = 0.18   # Gat.b
-    POLY_ACTIV   = 0.07   # Gat.d
-    ACTIV_GAP    = 0.21   # Act.b
 
     # Gate straps run in poly so that Metal1 can cross them
     NMOS_STRAP   = [1.58, 1.71].freeze
-    NMOS_TAB     = [1.50, 1.80].freeze
-    NMOS_CUT     = [1.57, 1.73].freeze
+    NMOS_CUT     = [1.57, T.snap(1.57 + CONTACT)].freeze
+    NMOS_TAB     = [T.snap(NMOS_CUT[0] - TAB_ENCLOSE), T.snap(NMOS_CUT[1] + TAB_ENCLOSE)].freeze
 
     # --- wiring (um) --------------------------------------------------------
 
-    VIA          = 0.19
-    VIA_SIDE     = 0.01   # V1.c
-    VIA_CAP      = 0.05
-    WIRE         = 0.20
+    VIA          = K::VIA1_SIZE
+    VIA2         = K::VIA2_SIZE
+    VIA_SIDE     = K.rule("V1_c")
+    VIA_CAP      = K::VIA_ENDCAP
+    WIRE         = K.rule("Mn_a")   # M2.a
     STUB_Y       = 1.80   # Via1 over an NMOS tab, clear of buses on track 6
     HOLD_WIDE    = 0.24   # Metal1 area (M1.d) over an NMOS tab
     PIN_LENGTH   = 1.92
@@ -89,7 +94,7 @@ module Perivolt
       end
 
       def via2(x, y)
-        half = VIA / 2.0
+        half = VIA2 / 2.0
         box(:via2, x - half, y - half, x + half, y + half)
         along = half + VIA_CAP
         box(:metal2, x - WIRE / 2.0, y - along, x + WIRE / 2.0, y + along)

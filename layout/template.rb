@@ -8,67 +8,128 @@ require_relative "kit"
 module Perivolt
   module Template
 
+    class DataError < StandardError; end
+
+    # --- data file ----------------------------------------------------------
+
+    LINE    = /\A([A-Z][A-Z0-9_]*)[ \t]*=[ \t]*([^\#$\\= \t][^\#$\\=]*?)[ \t]*\z/
+    NUMBER  = /\A[-+]?(\d+\.?\d*|\.\d+)\z/
+    INTEGER = /\A[-+]?\d+\z/
+
+    # Lines of NAME = value, read as text and typed when asked for. Every
+    # typed read is kept in used, so that tests can compare it with Python's.
+    class Data
+
+      attr_reader :path, :used
+
+      def self.read(path)
+        raise DataError, "#{path}: no such template file" unless File.file?(path)
+        text = File.read(path, encoding: "UTF-8")
+        raise DataError, "#{path}: not UTF-8 text" unless text.valid_encoding?
+        values = {}
+        text.each_line.with_index(1) do |line, number|
+          line = line.chomp
+          next if line.strip.empty? || line.lstrip.start_with?("#")
+          match = LINE.match(line)
+          raise DataError, "#{path}:#{number}: unreadable line #{line.strip.inspect}" unless match
+          raise DataError, "#{path}:#{number}: #{match[1]} given twice" if values.key?(match[1])
+          values[match[1]] = match[2]
+        end
+        new(path, values)
+      end
+
+      def initialize(path, values)
+        @path = path
+        @values = values
+        @used = {}
+      end
+
+      def text(key)
+        value = @values.fetch(key) { raise DataError, "#{@path}: no #{key}" }
+        @used[key] = value
+      end
+
+      def words(key)
+        @used[key] = text(key).split.freeze
+      end
+
+      def numbers(key)
+        found = text(key).split
+        unless found.all? { |word| NUMBER.match?(word) }
+          raise DataError, "#{@path}: #{key} = #{@values[key]} is not a list of numbers"
+        end
+        @used[key] = found.map { |word| Float(word) }.freeze
+      end
+
+      def number(key)
+        found = numbers(key)
+        raise DataError, "#{@path}: #{key} = #{@values[key]} is not one number" unless found.size == 1
+        @used[key] = found.first
+      end
+
+      def integer(key)
+        value = text(key)
+        raise DataError, "#{@path}: #{key} = #{value} is not a whole number" unless INTEGER.match?(value)
+        @used[key] = Integer(value, 10)
+      end
+
+    end
+
+    DATA = Data.read(File.join(__dir__, "template.mk"))
+
     # --- site and rows ------------------------------------------------------
 
-    SITE_NAME       = "PerivoltSlot"
-    SITE_CLASS      = "CORE"
-    SITE_SYMMETRY   = "X Y"
-    SITE_WIDTH      = 0.48
-    CELL_HEIGHT     = 7.56
-    KIT_ROW_HEIGHT  = 3.78
+    SITE_NAME       = DATA.text("TEMPLATE_SITE_NAME")
+    SITE_CLASS      = DATA.text("TEMPLATE_SITE_CLASS")
+    SITE_SYMMETRY   = DATA.text("TEMPLATE_SITE_SYMMETRY")
+    SITE_WIDTH      = DATA.number("TEMPLATE_SITE_WIDTH")
+    CELL_HEIGHT     = DATA.number("TEMPLATE_CELL_HEIGHT")
+    KIT_SITE        = DATA.text("TEMPLATE_KIT_SITE")
+    KIT_ROW_HEIGHT  = DATA.number("TEMPLATE_KIT_ROW_HEIGHT")
 
     # --- rails and wells ----------------------------------------------------
 
-    RAIL_LAYER      = "Metal1"
-    RAIL_WIDTH      = 0.44
-    VSS_RAIL_Y      = [0.0, CELL_HEIGHT].freeze
-    VDD_RAIL_Y      = KIT_ROW_HEIGHT
+    RAIL_LAYER      = DATA.text("TEMPLATE_RAIL_LAYER")
+    RAIL_WIDTH      = DATA.number("TEMPLATE_RAIL_WIDTH")
+    VSS_RAIL_Y      = DATA.numbers("TEMPLATE_VSS_RAIL_Y")
+    VDD_RAIL_Y      = DATA.number("TEMPLATE_VDD_RAIL_Y")
 
-    NWELL_BOTTOM    = 1.74
-    NWELL_TOP       = 5.82
-    NWELL_OVERHANG  = 0.24
+    NWELL_BOTTOM    = DATA.number("TEMPLATE_NWELL_BOTTOM")
+    NWELL_TOP       = DATA.number("TEMPLATE_NWELL_TOP")
+    NWELL_OVERHANG  = DATA.number("TEMPLATE_NWELL_OVERHANG")
 
-    # Copy the kit cells' tap pattern of one contact a site and implant
-    # 0.07 um past each side, which abuts them without CntB and Cnt.b faults
-    TAP_ACTIV_HALF   = 0.15
-    TAP_IMPLANT_HALF = 0.18
-    TAP_IMPLANT_PAST = 0.07
-    TAP_CONTACT_X    = 0.16
+    TAP_ACTIV_HALF   = DATA.number("TEMPLATE_TAP_ACTIV_HALF")
+    TAP_IMPLANT_HALF = DATA.number("TEMPLATE_TAP_IMPLANT_HALF")
+    TAP_IMPLANT_PAST = DATA.number("TEMPLATE_TAP_IMPLANT_PAST")
+    TAP_CONTACT_X    = DATA.number("TEMPLATE_TAP_CONTACT_X")
 
     # --- tracks and pins ----------------------------------------------------
 
-    TRACK_LAYERS    = %w[Metal1 Metal3].freeze
-    TRACK_PITCH     = 0.42
-    TRACKS_PER_SLOT = 18
+    TRACK_LAYERS    = DATA.words("TEMPLATE_TRACK_LAYERS")
+    TRACK_PITCH     = DATA.number("TEMPLATE_TRACK_PITCH")
+    TRACKS_PER_SLOT = DATA.integer("TEMPLATE_TRACKS_PER_SLOT")
 
-    # Give VBN and the reserved track as y, because their track numbers
-    # count upwards from the centre line while P signal tracks count downwards
-    VBN_LAYER       = "Metal3"
-    VBN_WIDTH       = 0.20
-    VBN_Y           = 2.94
-    RESERVED_Y      = 4.62
+    VBN_LAYER       = DATA.text("TEMPLATE_VBN_LAYER")
+    VBN_WIDTH       = DATA.number("TEMPLATE_VBN_WIDTH")
+    VBN_Y           = DATA.number("TEMPLATE_VBN_Y")
+    RESERVED_Y      = DATA.number("TEMPLATE_RESERVED_Y")
 
-    SIGNAL_LAYER    = "Metal3"
-    SIGNAL_TRACKS   = (3..7)
-    PIN_LAYER       = "Metal2"
+    SIGNAL_LAYER    = DATA.text("TEMPLATE_SIGNAL_LAYER")
+    SIGNAL_TRACKS   = (DATA.integer("TEMPLATE_SIGNAL_FIRST")..DATA.integer("TEMPLATE_SIGNAL_LAST"))
+    PIN_LAYER       = DATA.text("TEMPLATE_PIN_LAYER")
 
     # --- bands --------------------------------------------------------------
 
-    RAIL_BAND_LAYERS = %w[Metal2 Metal3 Metal4 Metal5].freeze
-    RAIL_BAND_CLEAR  = 0.50
+    NMOS_BAND_NEAR   = DATA.number("TEMPLATE_NMOS_BAND_NEAR")
+    NMOS_BAND_FAR    = DATA.number("TEMPLATE_NMOS_BAND_FAR")
+    NMOS_GATE_NEAR   = DATA.number("TEMPLATE_NMOS_GATE_NEAR")
+    IMPLANT_INSIDE   = DATA.number("TEMPLATE_IMPLANT_INSIDE")
 
-    NMOS_BAND_NEAR   = 0.40
-    NMOS_BAND_FAR    = 1.43
-
-    # Start NMOS gates here, because pSD.j keeps an NFET gate 0.30 um from
-    # the tap's pSD. Only source and drain Activ reach NMOS_BAND_NEAR.
-    NMOS_GATE_NEAR   = 0.48
-
-    # Keep pSD and EXTBlock this far inside each side, because the pSD of
-    # sg13g2_decap_4 reaches 0.16 um past its left side and that of
-    # sg13g2_dfrbp_1 0.08 um past its right side, and pSD.b and EXTB.c
-    # need 0.31
-    IMPLANT_INSIDE   = 0.47
+    RAIL_BAND_LAYERS = DATA.words("TEMPLATE_RAIL_BAND_LAYERS")
+    RAIL_BAND_CLEAR  = DATA.number("TEMPLATE_RAIL_BAND_CLEAR")
+    WIDE_BAND_LAYERS = DATA.words("TEMPLATE_WIDE_BAND_LAYERS")
+    WIDE_BAND_CLEAR  = DATA.number("TEMPLATE_WIDE_BAND_CLEAR")
+    BARRED_LAYERS    = DATA.words("TEMPLATE_BARRED_LAYERS")
 
     # --- helpers ------------------------------------------------------------
 
@@ -113,9 +174,17 @@ module Perivolt
       left >= snap(IMPLANT_INSIDE) && right <= snap(width - IMPLANT_INSIDE)
     end
 
-    def rail_band_clear?(bottom, top)
+    def rail_band_clear?(layer, bottom, top)
+      return false if BARRED_LAYERS.include?(layer)
+      clear = if RAIL_BAND_LAYERS.include?(layer)
+                RAIL_BAND_CLEAR
+              elsif WIDE_BAND_LAYERS.include?(layer)
+                WIDE_BAND_CLEAR
+              else
+                raise ArgumentError, "#{layer} has no rail band"
+              end
       rail_y.all? do |rail|
-        top <= snap(rail - RAIL_BAND_CLEAR) || bottom >= snap(rail + RAIL_BAND_CLEAR)
+        top <= snap(rail - clear) || bottom >= snap(rail + clear)
       end
     end
 

@@ -10,13 +10,18 @@ from dataclasses import dataclass, field
 from decimal import ROUND_HALF_EVEN, Decimal
 from pathlib import Path
 
-TEMPLATE_SITE = "PerivoltSlot"
-KIT_SITE      = "CoreSite"
-TRACK_STEP    = Decimal("0.42")
-SITE_WIDTH    = Decimal("0.48")
-ROW_HEIGHT    = Decimal("3.78")
-TRACK_LAYERS  = ("Metal1", "Metal3")
-PIN_TRACKS    = {"Metal1": "Metal1", "Metal2": "Metal3", "Metal3": "Metal3"}
+from . import template
+
+TEMPLATE      = template.read()
+TEMPLATE_SITE = TEMPLATE.text("TEMPLATE_SITE_NAME")
+KIT_SITE      = TEMPLATE.text("TEMPLATE_KIT_SITE")
+TRACK_STEP    = TEMPLATE.number("TEMPLATE_TRACK_PITCH")
+SITE_WIDTH    = TEMPLATE.number("TEMPLATE_SITE_WIDTH")
+ROW_HEIGHT    = TEMPLATE.number("TEMPLATE_KIT_ROW_HEIGHT")
+TRACK_LAYERS  = TEMPLATE.words("TEMPLATE_TRACK_LAYERS")
+PIN_LAYER     = TEMPLATE.text("TEMPLATE_PIN_LAYER")
+SIGNAL_LAYER  = TEMPLATE.text("TEMPLATE_SIGNAL_LAYER")
+PIN_TRACKS    = {layer: layer for layer in TRACK_LAYERS} | {PIN_LAYER: SIGNAL_LAYER}
 ORIENTATIONS  = ("N", "S", "E", "W", "FN", "FS", "FE", "FW")
 PLACEMENTS    = ("PLACED", "FIXED", "COVER", "FIRM")
 TOKEN         = re.compile(r'"[^"]*"|#.*|;|[^\s;]+')

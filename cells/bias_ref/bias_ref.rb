@@ -43,9 +43,9 @@ module Perivolt
 
     # PMOS gate straps run in poly so that Metal1 can cross them
     PMOS_STRAP = [1.99, 2.12].freeze
-    PMOS_TAB   = [1.89, 2.19].freeze
-    PMOS_CUT   = [1.96, 2.12].freeze
-    PULL_CUT   = [2.66, 2.82].freeze
+    PMOS_CUT   = [1.96, T.snap(1.96 + CONTACT)].freeze
+    PMOS_TAB   = [T.snap(PMOS_CUT[0] - TAB_ENCLOSE), T.snap(PMOS_CUT[1] + TAB_ENCLOSE)].freeze
+    PULL_CUT   = [2.66, T.snap(2.66 + CONTACT)].freeze
     X_TRACK    = [2.30, 2.46].freeze
     TAB_APART  = 0.16     # NMOS and PMOS tabs 0.09 apart in y
     TAB_GROUP  = 0.60     # PG cuts closer than this share one tab (Gat.b)
@@ -58,8 +58,8 @@ module Perivolt
     HEAD_FAR     = 0.33
     HEAD_INSET   = 0.02
     EXTB_PAST    = 0.53
-    PSD_PAST     = 0.18   # pSD.c, PCell pSD past the PMOS Activ ends
-    EXTB_PSD     = 0.31   # EXTB.c
+    PSD_PAST     = K.rule("pSD_c")   # PCell pSD past the PMOS Activ ends
+    EXTB_PSD     = K.rule("EXTB_c")
 
     # Cut the inner strip into the kit deck's nBuLay band (NWell less
     # 1.495 um, grown 0.495 um: y = 2.74 to 4.82, 0.76 um in from the
@@ -101,11 +101,11 @@ module Perivolt
     M2_GATE      = 3      # lower M2 gate that holds its VBN strap
     PAD_LENGTH   = 0.50   # Metal2 area (M2.d) on a lone Via1 and Via2
     PAD_WIDE     = 0.44   # Metal1 area (M1.d) on a lone contact and Via1
-    METAL2_SPACE = 0.21   # M2.b
-    METAL1_SPACE = 0.18   # M1.b
+    METAL2_SPACE = K.rule("Mn_b")
+    METAL1_SPACE = K.rule("M1_b")
     PG_PAST      = 0.34   # PG via beyond the MS2 Activ
     START_CLEAR  = 0.60   # MS2 Activ past the pair's Activ
-    PG_APART     = 0.21   # PG riser beyond the upper S bus, M2.b
+    PG_APART     = METAL2_SPACE   # PG riser beyond the upper S bus
 
     # --- lower band: dummies, M1 and M5, M2, MS3, MS2 -----------------------
 

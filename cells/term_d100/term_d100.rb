@@ -24,9 +24,9 @@ module Perivolt
     STRIP_GAP    = 0.20   # poly to poly, so pSD and EXTBlock of neighbours merge
     HEAD_METAL   = 0.13   # PCell head Metal1 starts this far past the body end
     METAL_INSET  = 0.02   # PCell head Metal1 inside the poly's sides
-    VIA_PITCH    = 0.41
-    BUS_WIDTH    = 0.20
-    STRAP_WIDTH  = 0.29   # a Via1 with its Metal2 end cap
+    VIA_PITCH    = T.snap(K::VIA1_SIZE + K.rule("V1_b"))
+    BUS_WIDTH    = K.rule("Mn_a")
+    STRAP_WIDTH  = T.snap(K::VIA1_SIZE + 2 * K::VIA_ENDCAP)   # a Via1 with its Metal2 end caps
 
     # Mark only a short piece of each bus as the pin, because the router's
     # pin access took 83 s over the full 30 um buses
@@ -70,7 +70,7 @@ module Perivolt
     def self.via_x(index, width)
       left, right = node_metal(index, width)
       centre = K.snap((left + right) / 2.0)
-      return [centre] if right - left < VIA_PITCH + K::VIA_SIZE
+      return [centre] if right - left < VIA_PITCH + K::VIA1_SIZE
       [K.snap(centre - VIA_PITCH / 2.0), K.snap(centre + VIA_PITCH / 2.0)]
     end
 
@@ -102,7 +102,7 @@ module Perivolt
         kind = node_kind(k)
         next if kind == :middle
         via_x(k, width).each do |x|
-          half = K::VIA_SIZE / 2.0
+          half = K::VIA1_SIZE / 2.0
           place.(:via1, RBA::DBox.new(x - half, bus_y[kind] - half, x + half, bus_y[kind] + half))
           ends[kind] << x
         end
@@ -110,7 +110,7 @@ module Perivolt
 
       # Metal2 buses on their tracks, the input pin at the left end and
       # the VT pin at the right end beside the strap
-      reach = K::VIA_SIZE / 2.0 + K::VIA_ENDCAP
+      reach = K::VIA1_SIZE / 2.0 + K::VIA_ENDCAP
       buses = {}
       { input: input_name, tap: "VT" }.each do |kind, net|
         y = bus_y[kind]
@@ -143,7 +143,7 @@ module Perivolt
 
       # VT strap across the VDD rail, the cell's one listed rail crossing
       tap = lower[:tap]
-      x = K.snap(tap.right - K::VIA_ENDCAP - K::VIA_SIZE / 2.0)
+      x = K.snap(tap.right - K::VIA_ENDCAP - K::VIA1_SIZE / 2.0)
       K.box(cell, K.layer(layout, :metal2), K.snap(x - STRAP_WIDTH / 2.0), tap.bottom,
             K.snap(x + STRAP_WIDTH / 2.0), T.mirror_y(tap.bottom))
       [layout, cell]

@@ -1,0 +1,25 @@
+# encoding: utf-8
+# ---------------------------------------------------------------------------
+# kit_rules.rb: rule values that the layout code reads from the kit
+# ---------------------------------------------------------------------------
+
+require_relative "../../layout/kit"
+
+def expect_raise(label)
+  yield
+  puts "#{label}: accepted"
+rescue StandardError => error
+  puts "#{label}: refused (#{error.class})"
+end
+
+kit = Perivolt::Kit
+
+# rules by the kit's names
+%w[grid Act_b Cnt_a V1_a Vn_a].each { |name| puts "#{name} #{kit.rule(name)}" }
+expect_raise("rule Act.b") { kit.rule("Act.b") }
+expect_raise("rule nokit_a") { kit.rule("nokit_a") }
+
+# constants, two of them the greater of two rules
+%w[GRID PSD_ENCLOSE CONT_SIZE VIA1_SIZE VIA2_SIZE ACTIV_SPACE VIA_ENDCAP].each do |name|
+  puts "#{name} #{kit.const_get(name)}"
+end
