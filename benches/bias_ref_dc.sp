@@ -1,3 +1,4 @@
+bias_ref_dc: reference, supply and mirror currents
 * ---------------------------------------------------------------------------
 * bias_ref_dc.sp: reference, supply and mirror currents
 * ---------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+bias_ref_mc: mirror output and its ratio in one sample
 * ---------------------------------------------------------------------------
 * bias_ref_mc.sp: mirror output and its ratio in one sample
 * ---------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+bias_ref_startup: start from forced zero current to 36 uA
 * ---------------------------------------------------------------------------
 * bias_ref_startup.sp: start from forced zero current to 36 uA
 * ---------------------------------------------------------------------------

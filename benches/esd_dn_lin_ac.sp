@@ -1,3 +1,4 @@
+esd_dn_lin_ac: input capacitance at PAD = 1.0 V
 * ---------------------------------------------------------------------------
 * esd_dn_lin_ac.sp: input capacitance at PAD = 1.0 V
 * ---------------------------------------------------------------------------

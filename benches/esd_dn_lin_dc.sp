@@ -1,3 +1,4 @@
+esd_dn_lin_dc: leakage into PAD at PAD = vdd
 * ---------------------------------------------------------------------------
 * esd_dn_lin_dc.sp: leakage into PAD at PAD = vdd
 * ---------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+esd_dn_sq_ac: input capacitance at PAD = 1.0 V
 * ---------------------------------------------------------------------------
 * esd_dn_sq_ac.sp: input capacitance at PAD = 1.0 V
 * ---------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+esd_dn_sq_dc: leakage into PAD at PAD = vdd
 * ---------------------------------------------------------------------------
 * esd_dn_sq_dc.sp: leakage into PAD at PAD = vdd
 * ---------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+rx_cml_ac: input capacitance, gain and bandwidth
 * ---------------------------------------------------------------------------
 * rx_cml_ac.sp: input capacitance, gain and bandwidth
 * ---------------------------------------------------------------------------

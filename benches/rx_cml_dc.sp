@@ -1,5 +1,6 @@
+rx_cml_dc: swing and supply current at both ends of VT
 * ---------------------------------------------------------------------------
-* rx_cml_dc.sp: differential swing and supply current at both ends of VT
+* rx_cml_dc.sp: swing and supply current at both ends of VT
 * ---------------------------------------------------------------------------
 
 .param vt=0.87

@@ -1,3 +1,4 @@
+rx_cml_mc: input-referred offset of one mismatch sample
 * ---------------------------------------------------------------------------
 * rx_cml_mc.sp: input-referred offset of one mismatch sample
 * ---------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+term_d100_dc: differential resistance at both ends of VT
 * ---------------------------------------------------------------------------
 * term_d100_dc.sp: differential resistance at both ends of VT
 * ---------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+term_d100_mc: leg imbalance of one mismatch sample
 * ---------------------------------------------------------------------------
 * term_d100_mc.sp: leg imbalance of one mismatch sample
 * ---------------------------------------------------------------------------
