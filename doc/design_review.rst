@@ -146,7 +146,7 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - major
      - With no ``library.abuts``, ``signoff`` checks a cell on ``PerivoltSlot`` against itself alone and says nothing.
        Named kit neighbours then showed CntB, Cnt.b and pSD.b errors from rail contacts on a 0.36 µm pitch and from a resistor implant near the cell side.
-     - ``library.abuts`` names kit neighbours, the taps copy the kit's pattern of one contact a site, and pSD keeps 0.38 µm inside the cell side.
+     - ``library.abuts`` names kit neighbours, the taps copy the kit's pattern of one contact a site, and pSD keeps 0.47 µm inside the cell side.
      - ``abutment`` in ``signoff run`` on ``term_d100``, with ``sg13g2_nand2_1``, ``sg13g2_dfrbp_1`` and ``sg13g2_fill_1`` as neighbours.
        ``library.abuts`` also names ``sg13g2_decap_4`` and ``sg13g2_decap_8``, which the platform's fill step places beside row cells.
    * - 16
