@@ -1,3 +1,4 @@
+rx_cml_ac: input capacitance, gain and bandwidth at both VT ends
 * ---------------------------------------------------------------------------
 * rx_cml_ac.sp: input capacitance, gain and bandwidth at both VT ends
 * ---------------------------------------------------------------------------

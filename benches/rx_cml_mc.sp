@@ -1,3 +1,4 @@
+rx_cml_mc: offset of one mismatch sample at both ends of VT
 * ---------------------------------------------------------------------------
 * rx_cml_mc.sp: offset of one mismatch sample at both ends of VT
 * ---------------------------------------------------------------------------
