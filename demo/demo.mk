@@ -26,10 +26,12 @@ demo: $(DEMO_ODB) $(DEMO_GDS) $(DEMO_DEF) $(DEMO_VIEW)
 
 # Start from an empty work folder, because the flow's own targets do not
 # follow the Tcl hooks and would keep a floorplan made by an older script
+# Run the flow's own make serially, since a parallel run lost the
+# floorplan's SDC target
 $(DEMO_ODB) $(DEMO_GDS) $(DEMO_DEF) $(DEMO_LEF) &: $(DEMO_VIEWS) $(DEMO_SOURCES)
 	rm -rf $(DEMO_WORK)
 	@mkdir -p $(DEMO_WORK)
-	$(MAKE) -C $(FLOW_HOME) finish generate_abstract \
+	$(MAKE) -j1 -C $(FLOW_HOME) finish generate_abstract \
 	  DESIGN_CONFIG=$(CURDIR)/demo/config.mk \
 	  WORK_HOME=$(CURDIR)/$(DEMO_WORK) \
 	  PERIVOLT_HOME=$(CURDIR) \
