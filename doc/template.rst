@@ -149,7 +149,9 @@ The NMOS band ends 0.31 µm short of the NWell, which keeps the NWell spacing an
 An NMOS gate keeps 0.30 µm from the tap's pSD (pSD.j), and that pSD ends 0.18 µm from the rail centre, so gates start 0.48 µm from it.
 Only source and drain Activ reaches the band's near edge at 0.40 µm.
 ``bias_ref`` draws such Activ tabs on its dummy devices, so the kit's DRC and the abutment check see NMOS Activ at both band edges.
-A cell may cross a rail band only where its own datasheet lists the crossing.
+No metal or via from Via1 up crosses a rail band, so a cell sits anywhere under the platform's power grid.
+A net that joins the two halves of a slot crosses under the VDD rail in GatPoly if it is a gate net, or in a kit resistor device if it carries current.
+``python -m perivolt.railband`` reads each row cell's GDS and fails on any shape in a rail band, and ``tests/test_railband.py`` runs it on every row cell in ``make test``.
 A resistor's or PMOS's pSD and EXTBlock keep 0.47 µm inside each cell side.
 The pSD of ``sg13g2_decap_4`` reaches 0.16 µm past its left side and that of ``sg13g2_dfrbp_1`` 0.08 µm past its right side, and pSD.b and EXTB.c ask for 0.31 µm.
 
