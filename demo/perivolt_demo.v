@@ -27,7 +27,7 @@ module perivolt_demo (
         .INP (DATA_INP),
         .INN (DATA_INN),
         .VT  (VT),
-        .VBN ()
+        .VBN (VBN)
     );
 
     rx_cml data_rx (
@@ -44,7 +44,7 @@ module perivolt_demo (
         .INP (CLOCK_INP),
         .INN (CLOCK_INN),
         .VT  (VT),
-        .VBN ()
+        .VBN (VBN)
     );
 
     rx_cml clock_rx (
