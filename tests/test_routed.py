@@ -1,14 +1,29 @@
 # ---------------------------------------------------------------------------
-# test_routed.py: tracks, row pairs and CML loads of the demonstrator
+# test_routed.py: demonstrator tracks, rows, CML loads and input routes
 # ---------------------------------------------------------------------------
 
 import os
 from pathlib import Path
 
-from perivolt import grid, netlist
+import pytest
 
-RESULTS  = Path("build/demo/results/ihp-sg13g2/perivolt_demo/base")
-PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "lef"
+from perivolt import grid, netlist, routes
+
+RESULTS   = Path("build/demo/results/ihp-sg13g2/perivolt_demo/base")
+PLATFORM  = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "lef"
+INPUTS    = ["DATA_INP", "DATA_INN", "CLOCK_INP", "CLOCK_INN"]
+RATED_ROW = "plan:block:rated_inputs"
+
+# Each leg of term_d100 at 150 mV
+LEG_CURRENT = "3.05"
+
+
+def pending_reason(root, key):
+    for line in (root / "signoff" / "pending").read_text(encoding="utf-8").splitlines():
+        words = line.split(maxsplit=1)
+        if words and words[0] == key:
+            return words[1] if len(words) > 1 else key
+    return None
 
 
 def test_demonstrator_keeps_template_tracks_and_row_pairs(root):
@@ -28,3 +43,18 @@ def test_demonstrator_puts_no_kit_cell_on_cml_outputs(root):
     result = netlist.check(routed, top="perivolt_demo")
     assert result.passed, "\n".join(result.lines())
     assert (result.instances, result.outputs) == (2, 4)
+
+
+# Judge only the rating as the listed miss, so that a block or net that
+# cannot be read still fails
+def test_demonstrator_routes_inputs_at_the_leg_current(root, request):
+    database = root / RESULTS / "6_final.odb"
+    assert database.is_file(), f"{database} is missing; run make demo"
+    result = routes.check(INPUTS, LEG_CURRENT, PLATFORM / "sg13g2_tech.lef", database=database)
+    unread = [line for line in result.failures if not line.startswith(("width:", "cuts:"))]
+    assert (unread, result.nets) == ([], len(INPUTS)), "\n".join(result.lines())
+
+    reason = pending_reason(root, RATED_ROW)
+    if reason is not None:
+        request.applymarker(pytest.mark.xfail(reason=f"{RATED_ROW}: {reason}", strict=True))
+    assert result.passed, "\n".join(result.lines())
