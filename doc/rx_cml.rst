@@ -127,7 +127,7 @@ The demonstrator places every template cell between stripes.
 5 Results
 =========
 
-The figures below come from ``signoff run signoff/perivolt.toml`` on the extracted netlists, at the corners of the specification.
+The figures below come from ``signoff run signoff/perivolt.toml`` on the netlists extracted with resistance, at the corners of the specification.
 The tt corner runs at 1.20 V and 25 °C, and the ss corner at 1.08 V and 125 °C with the kit's ``wcs`` resistor and capacitor sections.
 Every bench takes ``VBN`` from the extracted ``bias_ref`` on a supply of its own, with a second ``rx_cml`` on ``VBN`` as in the demonstrator.
 Each bench runs with the inputs' common mode at both ends of ``VT``, 0.87 V and 0.93 V.
@@ -150,19 +150,19 @@ The table gives each row at both corners, with the figure at ``VT`` = 0.87 V fir
      - 0.602, 0.605
      - 0.5 to 0.9
    * - Supply current (µA)
-     - 107.7, 108.6
+     - 107.6, 108.6
      - 82.8, 83.9
      - at most 500
    * - Input capacitance of ``A`` at 1 GHz (fF)
-     - 16.08, 15.91
-     - 16.58, 15.69
+     - 16.05, 15.86
+     - 16.60, 15.69
      - at most 25
    * - Input capacitance of ``A_N`` at 1 GHz (fF)
-     - 16.07, 15.90
-     - 16.57, 15.68
+     - 16.04, 15.85
+     - 16.59, 15.68
      - at most 25
    * - Input offset, mean ± 3σ of 60 samples (mV)
-     - −9.86 to 9.69
+     - −9.87 to 9.69
      - tt only
      - −15 to 15
 
@@ -176,11 +176,11 @@ The same capacitance bench prints the small-signal gain and bandwidth from ``A``
      - tt, 1.20 V, 25 °C
      - ss, 1.08 V, 125 °C
    * - Differential gain at 1 MHz (dB)
-     - 4.65, 4.66
-     - 1.96, 2.03
+     - 4.59, 4.60
+     - 1.93, 2.00
    * - −3 dB bandwidth (GHz)
-     - 3.09, 3.10
-     - 2.89, 2.90
+     - 3.13, 3.15
+     - 2.94, 2.95
 
 The offset samples have σ = 3.26 mV, and the two ends of ``VT`` move each sample's offset by less than 0.02 mV.
 The gain at ss is low because the pair carries 23% less current there while its input range stays the same, but the full 300 mV input still switches most of the tail to one side.
@@ -188,7 +188,7 @@ The gain at ss is low because the pair carries 23% less current there while its 
 6 Timing
 ========
 
-``lib/perivolt_tt.lib`` and ``lib/perivolt_ss.lib`` hold the cell's timing, written by ``perivolt/liberty.py`` (``make lib``) from ngspice runs on the extracted netlist with the same bias fixture as the benches.
+``lib/perivolt_tt.lib`` and ``lib/perivolt_ss.lib`` hold the cell's timing, written by ``perivolt/liberty.py`` (``make lib``) from ngspice runs on the netlist extracted with resistance, with the same bias fixture as the benches.
 The tables span input slews of 10 ps to 300 ps and loads of 2 fF to 60 fF on a 10 × 10 grid, the same load on both outputs.
 Delays are taken at 50% of each signal's own swing and slews from 20% to 80%, so a timer must use the library's thresholds.
 The tables below are excerpts of the ``A`` to ``Y`` arc, whose ``A_N`` to ``Y`` twin is the same event.
@@ -206,24 +206,24 @@ At 10 fF the delay changes little with input slew.
      - Fall delay ss (ps)
    * - 10
      - 55.6
-     - 52.2
+     - 52.3
      - 66.1
-     - 62.1
+     - 62.2
    * - 45
-     - 55.4
-     - 54.3
-     - 65.6
-     - 65.5
+     - 55.6
+     - 54.7
+     - 65.7
+     - 65.8
    * - 140
-     - 60.4
-     - 68.7
+     - 60.6
+     - 69.1
      - 69.8
-     - 85.2
+     - 85.5
    * - 300
-     - 62.8
-     - 73.3
-     - 67.7
-     - 93.3
+     - 62.9
+     - 73.5
+     - 67.6
+     - 93.5
 
 At 45 ps of input slew the load sets the delay and the output slew.
 
@@ -237,29 +237,30 @@ At 45 ps of input slew the load sets the delay and the output slew.
      - Rise delay ss (ps)
      - Rise slew ss (ps)
    * - 2
-     - 37.6
-     - 56.0
+     - 37.8
+     - 55.1
      - 44.3
-     - 56.9
+     - 55.6
    * - 10
-     - 55.4
-     - 87.8
-     - 65.6
-     - 94.3
+     - 55.6
+     - 86.7
+     - 65.7
+     - 93.0
    * - 29
-     - 101.8
-     - 176.5
-     - 118.4
-     - 196.4
+     - 102.2
+     - 175.6
+     - 118.7
+     - 195.4
    * - 60
-     - 178.9
-     - 330.8
-     - 204.3
-     - 365.9
+     - 179.4
+     - 330.3
+     - 204.8
+     - 365.4
 
 The Liberty pin capacitance of ``A`` and ``A_N`` is 21.4 fF at tt and 20.5 fF at ss.
 It is the charge over the full 300 mV input swing, which includes the Miller charge as the outputs swing, and it is larger than the small-signal figure of the row at 1 GHz.
-The static supply current is the cell's leakage in the Liberty view, 108.2 µA at tt and 83.4 µA at ss.
+The static supply current is the cell's leakage in the Liberty view, 108.1 µA at tt and 83.4 µA at ss.
+Against the tables of the netlist extracted without resistance, in ``lib/`` at the commit that introduced the power check, the delays moved by −0.7% to +0.9% and the slews by −3.0% to +0.7% over both corners.
 ``cells/rx_cml/rx_cml.v`` is generated from the tt library by ``perivolt/verilog.py``, and its ``specify`` delays are the entries at 45 ps and 10 fF.
 The model drives X on both outputs unless ``A`` and ``A_N`` are a complementary 0 and 1, the legal pair of the cell's entry in ``signoff/perivolt.toml``, and its ports follow the schematic's ``.subckt`` line.
 ``signoff run`` re-simulates the tables in its ``arcs`` check and the function in its ``logic`` check, through the same fixture.
@@ -277,7 +278,7 @@ Each point must hold within 10%, and ``make test`` fails otherwise.
 ``reports/power.rst`` gives the four points, with the timer's internal, switching and leakage parts beside the ngspice figure.
 
 ``arcs`` in ``signoff run`` compares each output pin's ``rise_power`` plus ``fall_power`` with its own ngspice figure, the energy from the supplies less leakage and the load's C·VDD² where the supplies charge it.
-At 2 fF on ``Y`` at tt it reads −2.883 fJ in the table and −5.755 fJ in ngspice, twice the table's figure, and the item passed.
+At 2 fF on ``Y`` at tt it reads −2.881 fJ in the table and −5.755 fJ in ngspice, twice the table's figure, and the item passed.
 
 8 Hand check
 ============
@@ -308,7 +309,7 @@ Two planted faults in ``tests/faults/`` change the layout and the schematic toge
      - caught, ``Y`` stays at 1.19 V after ``A`` = 0 and ``A_N`` = 1 at tt, where the model says 0
    * - XMA narrowed by 10%
      - ``rx_cml_offset``
-     - caught, mean ± 3σ from 1.29 mV to 23.07 mV
+     - caught, mean ± 3σ from 1.28 mV to 23.07 mV
 
 10 Use in a block
 ================
