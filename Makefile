@@ -12,6 +12,7 @@ CONFIG     := signoff/perivolt.toml
 PDK_ROOT   ?= /opt/pdk
 KIT        := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 KIT_RULES  := $(KIT)/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+KIT_LEF    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 PYTHON     ?= python3
 KLAYOUT    ?= klayout
 MAGIC      ?= magic
@@ -22,7 +23,7 @@ export KLAYOUT_PATH := $(KIT)/klayout
 GDS        := $(CELLS:%=build/gds/%.gds)
 LEF        := $(CELLS:%=build/lef/%.lef)
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
-HELPERS    := $(wildcard layout/*.rb) layout/template.mk $(KIT_RULES)
+HELPERS    := $(wildcard layout/*.rb) layout/template.mk $(KIT_RULES) $(KIT_LEF)
 
 .PHONY: all gds extract lef views reports test pytest power signoff pending clean
 

@@ -27,6 +27,10 @@ module Perivolt
       metal3:      [30, 0],
       metal3_pin:  [30, 2],
       metal3_text: [30, 25],
+      via3:        [49, 0],
+      metal4:      [50, 0],
+      metal4_pin:  [50, 2],
+      metal4_text: [50, 25],
       boundary:    [189, 4],
     }
 
