@@ -13,88 +13,264 @@ The cell sits on the row template of ``doc/template.rst`` and abuts the kit's st
 2 Pins
 ======
 
-The pins follow the template, with the P leg's pins below the VDD rail and the N leg's pins at the mirrored height.
+Both legs lie in the lower half of the slot, so the input pins sit at the two ends of the cell and ``VT`` at its centre.
+The table below gives each pin's shape in cell coordinates.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 14 14 48
+   :widths: 10 10 24 18 38
 
    * - Pin
      - Layer
-     - Centre y (µm)
-     - Track
+     - x (µm)
+     - y (µm)
      - Use
    * - ``INP``
-     - Metal2
-     - 2.10
-     - P, k = 4
+     - Metal4
+     - 0.24 to 2.16
+     - 0.50 to 2.20
      - positive input, 50 Ω to ``VT``
    * - ``INN``
-     - Metal2
-     - 5.46
-     - N, k = 4
+     - Metal4
+     - 60.24 to 62.16
+     - 0.50 to 2.20
      - negative input, 50 Ω to ``VT``
    * - ``VT``
-     - Metal2
-     - 2.52 and 5.04
-     - P and N, k = 3
-     - centre tap, one net in two pin shapes joined inside the cell
+     - Metal3
+     - 30.24 to 32.16
+     - 2.20 to 2.60
+     - centre tap, reached from above through the gap between the input buses
    * - ``VBN``
      - Metal3
-     - 2.94
-     - bias rail
+     - full width
+     - 2.84 to 3.04
      - template bias rail, not used by this cell, passed through to its neighbours
    * - ``VDD``
      - Metal1
-     - 3.78
-     - rail
+     - full width
+     - 3.56 to 4.00
      - NWell under the resistors
    * - ``VSS``
      - Metal1
-     - 0 and 7.56
-     - rails
+     - full width
+     - −0.22 to 0.22 and 7.34 to 7.78
      - substrate ties, two pieces of one port
 
-3 Circuit and layout
-====================
+Each input pin is a 1.92 µm piece of its bus, and the rest of the bus is an obstruction in the LEF abstract.
+With the whole 30 µm buses as pins, pin access in the global routing log of ``make demo`` took 83 s, and with the short pins it took 5 s.
+The gap between the ``INP`` and ``INN`` buses is 1.92 µm, so it holds a Metal4 track at any track offset and a Via3 onto ``VT``.
+
+3 Circuit
+=========
 
 Each leg is a series-parallel array of eight chains in parallel, and each chain holds two ``rppd`` strips in series.
 A strip is 1.47 µm wide and 0.85 µm long, with its body along x, so a leg holds 16 strips and 20.0 µm² of body.
 The legs need this much body for matching, because a single 50 Ω body that fits half the NWell band misses the ±1% imbalance row (Perivolt Design Review, finding 7).
 
-The strips lie in one row in the NWell band, and neighbouring strips share a head node.
-The nodes along the row run ``INP``, middle, ``VT``, middle, ``INP`` and so on, so each chain shares its middle head and no middle node needs a wire.
-A Metal2 bus on track k = 4 joins the ``INP`` nodes and one on track k = 3 joins the ``VT`` nodes.
-The N leg is the P leg mirrored about the VDD rail.
+4 Layout
+========
 
-Each pin is a 1.92 µm piece of its bus, the input pins at the left end and the ``VT`` pins at the right end beside the strap.
-The rest of each bus is an obstruction in the LEF abstract.
-With the whole 30 µm buses as pins, pin access in the global routing log of ``make demo`` took 83 s, and with the short pins it took 5 s.
+The 32 strips lie in one row in the NWell band of the lower half, the ``INP`` leg on the left and the ``INN`` leg on the right.
+Neighbouring strips share a head node, and the nodes run ``VT``, middle, ``INP``, middle, ``VT`` and so on from the left side.
+The two strips of a chain share its middle head, so no middle node needs a wire.
+The ``INN`` leg is the mirror image of the ``INP`` leg about the cell's vertical centre line, and the two legs share the ``VT`` head on that line.
+
+The legs join inside the cell with nothing in series with one leg alone.
+With ``INP`` below the VDD rail and ``INN`` above it, one leg would cross the rail once more than the other, and the least crossing that carries the leg current, 9.8 Ω of poly, puts the imbalance near −9% (Perivolt Design Review, finding 39).
+Side by side, both legs see the same wiring by symmetry, and the ``VT`` bus's resistance between them splits equally.
+The inputs enter at the outer ends and the legs' currents meet at the centre, so every chain's path along the two buses has the same length.
+The upper half holds only the template's rail, taps and well.
 
 The strip width is set by the VDD tap.
 The PCell's SalBlock reaches 0.20 µm past the poly, and it must keep 0.20 µm from the tap's Activ (Sal.d) and its contacts (Sal.e).
 The poly therefore runs from y = 1.76 µm to y = 3.23 µm.
 
-The cell crosses one rail band, which the table below lists.
+Each ``INP`` head drops a Metal1 finger below the strips to a plate, and two rows of Via1, Via2 and Via3 cuts carry it up to the Metal4 input bus.
+Each ``VT`` head carries Via1 cuts straight up to the Metal2 ``VT`` bus, and a row of Via2 ties joins that bus to a Metal3 strip above it along the whole cell.
+The table below lists the wiring of the lower half.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 60
+   :widths: 14 22 64
 
-   * - Crossing
+   * - Layer
+     - y (µm)
+     - Use
+   * - Metal1
+     - 1.78 to 3.21
+     - strip heads, 0.80 µm wide between strips and 0.44 µm at the outer ``VT`` heads
+   * - Metal1
+     - 0.60 to 1.56
+     - input plates, 2.40 µm long, reached by the input heads' fingers from y = 1.56 µm
+   * - Metal2, Metal3
+     - 0.60 to 1.40
+     - input pads over the plates, 2.40 µm long
+   * - Metal2
+     - 1.78 to 3.28
+     - ``VT`` bus, 61.92 µm long
+   * - Metal3
+     - 2.20 to 2.60
+     - ``VT`` bus, tied to the Metal2 bus by one row of Via2 at a 0.48 µm pitch
+   * - Metal4
+     - 0.50 to 2.20
+     - ``INP`` and ``INN`` buses, each 30.0 µm long
+
+The input pads keep 0.38 µm from the ``VT`` bus and the Metal1 VSS rail.
+A first drawing with 5.6 µm pads 0.24 µm from the bus gave 26.3 fF on ``INP``, and shortening the pads alone removed 9.5 fF of it.
+The Metal3 strip starts where the Metal4 input bus ends, so the two do not overlap.
+It stops 0.24 µm below ``VBN``, because M3.e asks 0.24 µm beside a line wider than 0.39 µm over a run of more than 1 µm, more than the 0.21 µm of M3.b.
+
+5 Rail bands
+============
+
+The cell holds no Via1 to Via4 and no Metal2 to Metal4 within 0.50 µm of a rail centre line, no Metal5, and nothing on TopVia1 or above.
+The wiring above Metal1 lies between y = 0.50 µm and y = 3.28 µm.
+No wire crosses a rail, so a block may run its power stripes across the cell anywhere.
+
+6 Rated current
+===============
+
+The rated case holds ``INP`` at ``VT`` + 0.15 V and ``INN`` at ``VT`` − 0.15 V.
+Each leg then carries 3.05 mA, the joint between the legs carries the same current, and the ``VT`` pin carries none.
+A chain carries one eighth of the leg current, 0.38 mA, and a head shared by two chains 0.76 mA.
+The generator ``cells/term_d100/term_d100.rb`` holds the 3.05 mA as a constant, reads the kit's densities by layer name from ``sg13g2_tech.lef`` (DCCURRENTDENSITY AVERAGE), computes the current in each conductor and refuses to draw a width or a cut count under its rating.
+A bus of two metals counts both widths only where its ties can carry the upper metal's share, and the Metal2 of the ``VT`` bus alone, 1.50 µm, would carry 3.00 mA.
+
+The table below lists every conductor on the current path with its rated-case current.
+The kit rates Metal1 at 1 mA/µm, Metal2 to Metal5 at 2 mA/µm and Via1 to Via4 at 0.4 mA a cut.
+The contact layer has no rating in the kit's LEF, so the strip heads' contacts are not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 12 16 14
+
+   * - Conductor
      - Layer
-     - Where
-   * - ``VT`` strap
-     - Metal2, 0.29 µm wide
-     - over the VDD rail at the right end of the ``VT`` buses, from y = 2.42 µm to y = 5.14 µm
+     - Width or cuts
+     - Current (mA)
+     - Density
+     - Share of rating
+   * - Input head
+     - Metal1
+     - 0.80 µm
+     - 0.76
+     - 0.95 mA/µm
+     - 95%
+   * - Input plate
+     - Metal1
+     - 0.96 µm
+     - 0.76
+     - 0.79 mA/µm
+     - 79%
+   * - Input cuts
+     - Via1, Via2, Via3
+     - 10 cuts each
+     - 0.76
+     - 0.076 mA a cut
+     - 19%
+   * - Input pads
+     - Metal2, Metal3
+     - 0.80 µm each
+     - 0.76
+     - 0.95 mA/µm
+     - 48%
+   * - Input bus and pin stretch
+     - Metal4
+     - 1.70 µm
+     - 3.05
+     - 1.79 mA/µm
+     - 90%
+   * - Middle head
+     - Metal1
+     - 1.43 µm
+     - 0.38
+     - 0.27 mA/µm
+     - 27%
+   * - Outer ``VT`` head
+     - Metal1
+     - 0.44 µm
+     - 0.38
+     - 0.87 mA/µm
+     - 87%
+   * - Outer ``VT`` head cuts
+     - Via1
+     - 3 cuts
+     - 0.38
+     - 0.13 mA a cut
+     - 32%
+   * - ``VT`` head
+     - Metal1
+     - 0.80 µm
+     - 0.76
+     - 0.95 mA/µm
+     - 95%
+   * - ``VT`` head cuts
+     - Via1
+     - 6 cuts
+     - 0.76
+     - 0.13 mA a cut
+     - 32%
+   * - ``VT`` bus, first stretch
+     - Metal2 and Metal3
+     - 1.50 + 0.40 µm, 15 ties
+     - 0.38
+     - 0.20 mA/µm
+     - 10%
+   * - ``VT`` bus, second stretch
+     - Metal2 and Metal3
+     - 1.50 + 0.40 µm, 16 ties
+     - 1.14
+     - 0.60 mA/µm
+     - 30%
+   * - ``VT`` bus, third stretch
+     - Metal2 and Metal3
+     - 1.50 + 0.40 µm, 16 ties
+     - 1.91
+     - 1.00 mA/µm
+     - 50%
+   * - Joint across the centre line
+     - Metal2 and Metal3
+     - 1.50 + 0.40 µm, 32 ties
+     - 3.05
+     - 1.61 mA/µm
+     - 80%
+   * - ``VT`` pin stretch
+     - Metal3
+     - 0.40 µm
+     - 0
+     - none
+     - 0%
 
-A block must keep TopMetal1 power stripes off the cell, because the grid's via stacks on the VDD rail would short the strap.
-The demonstrator places every template cell between stripes.
+The joint also runs through the shared ``VT`` head's Metal1, which the table leaves out.
+``tests/test_rating.py`` rebuilds the cell with the input bus 0.01 µm under its least width, with one Via1 cut on a shared ``VT`` head, and with the ``VT`` bus untied, and each is refused.
 
-4 Results
+7 Hand check
+============
+
+A strip is 197.2 Ω at tt by the ``rppd`` card, 260 Ω/sq over 0.85 µm by 1.476 µm (the model's width growth added) and 35 Ω·µm at each end.
+A chain is 394.3 Ω and eight chains in parallel 49.3 Ω, so 0.15 V drives 3.04 mA through a bare leg.
+The rated 3.05 mA is 0.15 V across 49.2 Ω, half the 98.4 Ω that the bench measures on a capacitance-only extraction of this layout at tt.
+Wiring adds 2.4 Ω a leg on the extracted netlist, so ``term_d100_dc`` measures a little less than the rated current in the rated case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - Rating
+   * - Leg current in the rated case, ``ileg_ma`` (mA)
+     - 2.908
+     - 2.719
+     - 3.05
+
+At the kit's ``bcs`` resistor section and −40 °C, outside the corners of this release, the same netlist gave 3.11 mA a leg, which puts the input and ``VT`` heads at 97% of the Metal1 rating.
+
+8 Results
 =========
 
-The figures below come from ``signoff run signoff/perivolt.toml`` on the extracted netlist, at the corners of the specification.
+The figures below come from ``signoff sim signoff/perivolt.toml term_d100_dc`` and ``signoff sim signoff/perivolt.toml term_d100_mc --corner tt --samples 30``, after ``signoff extract signoff/perivolt.toml term_d100``, on the netlist extracted with wire resistance.
 The resistance bench drives 1 mA across the pair with ``VT`` at 0.87 V and again at 0.93 V.
 The imbalance bench drives 1 mA into each leg with ``VT`` at 0.9 V and takes 100 (R_P − R_N)/(R_P + R_N) from each mismatch sample.
 
@@ -107,19 +283,20 @@ The imbalance bench drives 1 mA into each leg with ``VT`` at 0.9 V and takes 100
      - ss
      - Limit
    * - Differential resistance (Ω)
-     - 98.39
-     - 105.29
+     - 103.15
+     - 110.34
      - 85 to 115
    * - Imbalance, mean ± 3σ of 30 samples (%)
-     - −0.80 to 0.93
+     - −0.60 to 0.60
      - tt only
      - −1 to 1
 
 The resistance is the same to the printed digit at both ends of ``VT``.
-The 30 samples have σ = 0.289%.
-A run of 300 samples (``signoff sim signoff/perivolt.toml term_d100_mc --corner tt --samples 300``) gave σ = 0.243% and mean ± 3σ from −0.71% to 0.74%, so the 30-sample row sits near the top of its spread.
+The 30 samples have σ = 0.199% and a mean of 0.0003%.
+The nominal netlist gives −0.00002%, so the mirrored wiring leaves no systematic part.
+A run of 300 samples (``signoff sim signoff/perivolt.toml term_d100_mc --corner tt --samples 300``) gave σ = 0.229% and mean ± 3σ from −0.69% to 0.69%.
 
-Magic's extraction in ``signoff`` gives these capacitances on the input net.
+Magic's extraction in ``signoff`` gives these capacitances on the input net, summed over the net's resistor nodes.
 
 .. list-table::
    :header-rows: 1
@@ -127,21 +304,40 @@ Magic's extraction in ``signoff`` gives these capacitances on the input net.
 
    * - Between
      - Capacitance (fF)
-   * - ``INP`` and ``VT``
-     - 5.40
    * - ``INP`` and ``VSS``
-     - 1.41
+     - 4.56
+   * - ``INP`` and ``VT``
+     - 4.40
    * - ``INP`` and ``VDD``
-     - 1.24
+     - 1.49
+   * - ``INP`` and its leg's middle nodes
+     - 0.88
+   * - ``INP`` and ``VBN``
+     - 0.13
+   * - ``INP`` and ``INN``
+     - 0.07
 
-Most of the ``INP`` to ``VT`` figure is the side coupling of the two buses, which run 0.22 µm apart along the leg.
+Most of it comes from the Metal4 bus over the substrate and the ``VT`` bus, and from the sides of the input pads.
 The ``rppd`` model adds its own body capacitance to the NWell.
 
-5 Area
+9 Area
 ======
 
-The cell is 66 sites wide, 31.68 µm × 7.56 µm, or 239.5 µm².
+The cell is 130 sites wide, 62.40 µm × 7.56 µm, or 471.7 µm², against 239.5 µm² when the legs lay in the two halves.
+The legs side by side double the width, and the upper half holds only the template.
 The nearest kit figure is one ``rppd`` body of 50 Ω at the kit's shortest length, 0.5 µm.
-By the model card, 260 Ω/sq over the body plus 35 Ω·µm at each end, that body is 4.0 µm wide and 2.0 µm² in area, and ngspice gives it 49.9 Ω at tt.
-With its heads and implants it covers 4.36 µm × 1.72 µm, or 7.5 µm², so two legs need 15 µm² against the cell's 239.5 µm².
-The difference buys matching and the row template: each leg holds ten times the single body's area, and the cell carries its own rails, taps and ``VBN``.
+By the model card that body is 4.0 µm wide and 2.0 µm² in area, and ngspice gives it 49.9 Ω at tt.
+With its heads and implants it covers 4.36 µm × 1.72 µm, or 7.5 µm², so two legs need 15 µm² against the cell's 471.7 µm².
+The difference buys matching, the rated current and the row template.
+Each leg holds ten times the single body's area, its wiring carries 3.05 mA, and the cell carries its own rails, taps and ``VBN``.
+
+10 Use in a block
+=================
+
+A block routes ``INP`` and ``INN`` from the pads with wires rated for 3.05 mA, 1.53 µm or more on Metal2 to Metal5.
+The router reaches ``VT`` with a Via3 in the gap between the input buses, and the cell needs no keep-out for power stripes.
+
+The common-mode case is information only and is not a rating.
+With both inputs 0.15 V on the same side of ``VT``, the ``VT`` pin carries both legs, 6.1 mA at the rated figure and 5.73 mA at tt on the extracted netlist.
+The 0.40 µm Metal3 pin stretch then carries up to 3.05 mA each way until the Via2 ties hand it to the Metal2 bus, 7.6 mA/µm against the kit's 2 mA/µm.
+A block that drives ``VT`` with a DC common-mode current sizes its ``VT`` route and the via onto the pin for 6.1 mA.

@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import math
+import os
+import subprocess
 
 import pytest
 from helpers import variant
@@ -40,3 +42,43 @@ def test_offset_bench_takes_the_larger_end(root, cases, tmp_path, low, high, pic
     assert figures["vos_low_mv"] == pytest.approx(low, abs=0.01)
     assert figures["vos_high_mv"] == pytest.approx(high, abs=0.01)
     assert figures["vos_mv"] == pytest.approx(picked, abs=0.01)
+
+
+# --- term_d100_dc -------------------------------------------------------------
+
+# Every name = value line, since the bench prints rdiff_ohm at each end of VT
+def printed(root, netlist, folder):
+    text = spice.deck("term_d100_dc", spice.corners()["tt"], spice.bench_body(root / "benches" / "term_d100_dc.sp"),
+                      [netlist])
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder)))
+    output = result.stdout + result.stderr
+    faults = [line for line in output.splitlines() if spice.FAULT.search(line)]
+    if result.returncode != 0 or faults:
+        raise spice.SimulationError(f"ngspice exited {result.returncode}: {faults}")
+    found = {}
+    for line in output.splitlines():
+        match = spice.FIGURE.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+# The rated case prints the greater leg current, at 0.15 V a leg
+@pytest.mark.parametrize("rp, rn, leg", [
+    (50, 50, 3.0), (40, 60, 3.75), (60, 40, 3.75),
+], ids=["equal legs", "P leg lower", "N leg lower"])
+def test_termination_bench_reads_resistance_and_leg_current(root, cases, tmp_path, rp, rn, leg):
+    netlist = variant(cases, tmp_path, "term_d100_legs.spice", (".param rp=50 rn=50", f".param rp={rp} rn={rn}"))
+    found = printed(root, netlist, tmp_path / "run")
+    assert found["rdiff_ohm"] == pytest.approx([rp + rn, rp + rn], rel=1e-6)
+    assert found["ileg_ma"] == pytest.approx([leg], rel=1e-6)
+
+
+def test_termination_bench_fails_without_the_cell(root, cases, tmp_path):
+    netlist = variant(cases, tmp_path, "term_d100_legs.spice", (".subckt term_d100 ", ".subckt term_d101 "),
+                      (".ends term_d100", ".ends term_d101"))
+    with pytest.raises(spice.SimulationError):
+        printed(root, netlist, tmp_path / "run")

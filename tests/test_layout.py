@@ -20,6 +20,9 @@ METAL1_TEXT = (8, 25)
 METAL2_TEXT = (10, 25)
 METAL3_PIN  = (30, 2)
 METAL3_TEXT = (30, 25)
+METAL4_PIN  = (50, 2)
+METAL4_TEXT = (50, 25)
+BOUNDARY    = (189, 4)
 HEIGHT      = 7.56
 
 
@@ -86,23 +89,53 @@ def labels(layout, top, pair):
 
 # --- term_d100 --------------------------------------------------------------
 
+def outline(layout, top):
+    return region(layout, top, BOUNDARY).bbox()
+
+
 def test_termination_legs_are_mirrored_and_large_enough(root):
     layout, top = flat(root, "term_d100")
     bodies = region(layout, top, POLY_RES)
+    box = outline(layout, top)
+    centre = box.center().x
     middle = round(HEIGHT / 2 / layout.dbu)
-    width = top.bbox().right
-    lower = bodies & db.Region(db.Box(0, 0, width, middle))
-    upper = bodies & db.Region(db.Box(0, middle, width, 2 * middle))
-    assert lower.count() == upper.count() == 16
-    assert lower.area() * layout.dbu ** 2 >= 13.0
-    assert (upper.transformed(db.Trans(db.Trans.M0, db.Vector(0, 2 * middle))) ^ lower).is_empty()
+    assert (bodies & db.Region(db.Box(0, middle, box.right, box.top))).is_empty()
+    left = bodies & db.Region(db.Box(0, 0, centre, middle))
+    right = bodies & db.Region(db.Box(centre, 0, box.right, middle))
+    assert left.count() == right.count() == 16
+    assert left.area() * layout.dbu ** 2 >= 13.0
+    assert (right.transformed(db.Trans(db.Trans.M90, db.Vector(box.right, 0))) ^ left).is_empty()
 
 
-def test_termination_pins_sit_on_template_tracks(root):
+# The legs' imbalance row needs the N path to be the P path's mirror image
+def test_termination_is_its_own_mirror_image(root):
     layout, top = flat(root, "term_d100")
-    assert labels(layout, top, METAL2_TEXT) == [("INN", 5.46), ("INP", 2.10), ("VT", 2.52), ("VT", 5.04)]
-    assert labels(layout, top, METAL3_TEXT) == [("VBN", 2.94)]
+    box = outline(layout, top)
+    mirror = db.Trans(db.Trans.M90, db.Vector(box.right, 0))
+    for index in layout.layer_indexes():
+        shapes = db.Region(top.begin_shapes_rec(index)).merged()
+        assert (shapes.transformed(mirror) ^ shapes).is_empty(), layout.get_info(index)
+
+
+def placed(layout, top, pair):
+    found = []
+    for shape in top.shapes(layout.layer(*pair)).each():
+        point = shape.text.trans.disp
+        found.append((shape.text.string, round(point.x * layout.dbu, 3), round(point.y * layout.dbu, 3)))
+    return sorted(found)
+
+
+def test_termination_pins_sit_at_the_ends_and_centre(root):
+    layout, top = flat(root, "term_d100")
+    assert placed(layout, top, METAL4_TEXT) == [("INN", 61.2, 1.35), ("INP", 1.2, 1.35)]
+    assert placed(layout, top, METAL3_TEXT) == [("VBN", 31.2, 2.94), ("VT", 31.2, 2.4)]
     assert labels(layout, top, METAL1_TEXT) == [("VDD", 3.78), ("VSS", 0.0), ("VSS", 7.56)]
+    assert placed(layout, top, METAL2_TEXT) == []
+    for pins, texts in ((METAL4_PIN, METAL4_TEXT), (METAL3_PIN, METAL3_TEXT)):
+        shapes = region(layout, top, pins)
+        for _, x, y in placed(layout, top, texts):
+            point = db.Point(round(x / layout.dbu), round(y / layout.dbu))
+            assert shapes.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1
 
 
 # --- bias_ref ---------------------------------------------------------------

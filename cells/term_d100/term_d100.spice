@@ -5,7 +5,7 @@
 *.PININFO INP:B INN:B VT:B VBN:B VDD:P VSS:G
 .subckt term_d100 INP INN VT VBN VDD VSS
 
-* INP to VT, eight chains of two strips on the NWell
+* INP to VT, eight chains of two strips in the left half of the row
 XRP1A INP midP1 VDD rppd w=1.47u l=0.85u
 XRP1B midP1 VT  VDD rppd w=1.47u l=0.85u
 XRP2A INP midP2 VDD rppd w=1.47u l=0.85u
@@ -23,7 +23,7 @@ XRP7B midP7 VT  VDD rppd w=1.47u l=0.85u
 XRP8A INP midP8 VDD rppd w=1.47u l=0.85u
 XRP8B midP8 VT  VDD rppd w=1.47u l=0.85u
 
-* INN to VT, eight chains of two strips on the NWell
+* INN to VT, the mirror image in the right half
 XRN1A INN midN1 VDD rppd w=1.47u l=0.85u
 XRN1B midN1 VT  VDD rppd w=1.47u l=0.85u
 XRN2A INN midN2 VDD rppd w=1.47u l=0.85u
