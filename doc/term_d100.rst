@@ -36,10 +36,10 @@ The table below gives each pin's shape in cell coordinates.
      - 0.50 to 2.20
      - negative input, 50 Ω to ``VT``
    * - ``VT``
-     - Metal3
+     - Metal2
      - 30.24 to 32.16
-     - 2.20 to 2.60
-     - centre tap, reached from above through the gap between the input buses
+     - 2.42 to 2.62
+     - centre tap on P track k = 3, reached from above through the gap between the input buses
    * - ``VBN``
      - Metal3
      - full width
@@ -58,7 +58,8 @@ The table below gives each pin's shape in cell coordinates.
 
 Each input pin is a 1.92 µm piece of its bus, and the rest of the bus is an obstruction in the LEF abstract.
 With the whole 30 µm buses as pins, pin access in the global routing log of ``make demo`` took 83 s, and with the short pins it took 5 s.
-The gap between the ``INP`` and ``INN`` buses is 1.92 µm, so it holds a Metal4 track at any track offset and a Via3 onto ``VT``.
+The gap between the ``INP`` and ``INN`` buses is 1.92 µm, so it holds a Metal4 track at any track offset, and the router reaches ``VT`` through it.
+The input pins lie on Metal4, not on the template's Metal2 pin layer, because only a bus on Metal4 carries the leg current in the lower half beside the ``VT`` bus.
 
 3 Circuit
 =========
@@ -235,8 +236,8 @@ The contact layer has no rating in the kit's LEF, so the strip heads' contacts a
      - 1.61 mA/µm
      - 80%
    * - ``VT`` pin stretch
-     - Metal3
-     - 0.40 µm
+     - Metal2
+     - 1.50 µm
      - 0
      - none
      - 0%
@@ -335,9 +336,10 @@ Each leg holds ten times the single body's area, its wiring carries 3.05 mA, and
 =================
 
 A block routes ``INP`` and ``INN`` from the pads with wires rated for 3.05 mA, 1.53 µm or more on Metal2 to Metal5.
-The router reaches ``VT`` with a Via3 in the gap between the input buses, and the cell needs no keep-out for power stripes.
+The demonstrator does not do so yet, and ``signoff/pending`` records why under ``plan:block:rated_inputs``.
+The router reaches ``VT`` through the gap between the input buses, and the cell needs no keep-out for power stripes.
 
 The common-mode case is information only and is not a rating.
 With both inputs 0.15 V on the same side of ``VT``, the ``VT`` pin carries both legs, 6.1 mA at the rated figure and 5.73 mA at tt on the extracted netlist.
-The 0.40 µm Metal3 pin stretch then carries up to 3.05 mA each way until the Via2 ties hand it to the Metal2 bus, 7.6 mA/µm against the kit's 2 mA/µm.
+The pin stretch then carries up to 3.05 mA each way on the 1.50 µm Metal2 bus and its Metal3 strip, within the kit's 2 mA/µm.
 A block that drives ``VT`` with a DC common-mode current sizes its ``VT`` route and the via onto the pin for 6.1 mA.

@@ -65,8 +65,12 @@ module Perivolt
     EDGE_INSET   = 0.24
 
     # Leave a gap between the INP and INN buses that holds a Metal4 track
-    # at any offset, so that a Via3 can reach the VT pin below
+    # at any offset, so that the router reaches the VT pin below
     CENTRE_GAP   = 1.92
+
+    # Put the VT pin on a Metal2 piece of the bus, centred on a P track as
+    # the template's signal pins are
+    TAP_TRACK    = 3
 
     # Mark only a short piece of each bus as the pin, because the router's
     # pin access took 83 s over the full 30 um buses
@@ -201,7 +205,7 @@ module Perivolt
         name = joint ? "VT joint" : "VT bus, stretch #{n + 1}"
         found << R::Stack.new(name, "Metal2", lower, "Metal3", upper, "Via2", count, current)
       end
-      found << R::Wire.new("VT pin stretch", "Metal3", upper, 0.0)
+      found << R::Wire.new("VT pin stretch", "Metal2", lower, 0.0)
     end
 
     # --- drawing ------------------------------------------------------------
@@ -269,9 +273,11 @@ module Perivolt
       d.box(:metal3, EDGE_INSET, TAP_UPPER[0], far, TAP_UPPER[1])
       tie_x(width).product(tie_y).each { |x, y| cut(d, :via2, x, y) }
 
-      pin = [input_right(width), TAP_UPPER[0], K.snap(width - input_right(width)), TAP_UPPER[1]]
-      d.box(:metal3_pin, *pin)
-      d.text(:metal3_text, "VT", K.snap(width / 2.0), K.snap(TAP_UPPER.sum / 2.0))
+      y = T.track_y(TAP_TRACK)
+      half = K.rule("Mn_a") / 2.0
+      pin = [input_right(width), K.snap(y - half), K.snap(width - input_right(width)), K.snap(y + half)]
+      d.box(:metal2_pin, *pin)
+      d.text(:metal2_text, "VT", K.snap(width / 2.0), y)
     end
 
     def self.build
