@@ -85,7 +85,7 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - A single-body 50 Ω ``rppd`` leg that fits half the NWell band exceeds ±1% imbalance at mean ± 3σ.
      - Each leg is a series-parallel ``rppd`` array with at least 13 µm² of body.
      - The row ``term_d100_imbalance`` (bench ``term_d100_mc``, 30 samples at tt) in ``signoff run``, on legs of eight chains of two strips with 20.0 µm² of body each.
-       ``tests/test_layout.py`` holds the drawn body of each leg to at least 13 µm² and the N leg to the mirror of the P leg.
+       ``tests/test_layout.py`` holds the drawn body of each leg to at least 13 µm² and the ``INN`` leg to the mirror image of the ``INP`` leg.
    * - 8
      - NMOS clamp leakage and channel length
      - major
@@ -118,6 +118,7 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
        Metal2 to Metal5 keep 0.50 µm clear of each rail centre line except at crossings that the cell's datasheet lists, and template cells sit between TopMetal1 stripes.
      - ``routed`` in ``signoff run``, whose LVS of the demonstrator's GDS would find a via stack on a template cell's metal as a short.
        The demonstrator's placement script keeps template cells between TopMetal1 stripes.
+       Finding 38 replaces the listed crossings and the placement between stripes, and the rail-band check of finding 41 covers every cell.
    * - 12
      - Two limits in one rate row
      - minor
@@ -192,7 +193,8 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - minor
      - A 0.30 µm ``VBN`` on y = 2.94 µm leaves 0.17 µm to a minimum Metal3 wire on track k = 3, under the 0.21 µm spacing.
      - ``VBN`` is 0.20 µm wide, which leaves 0.22 µm.
-     - ``drc`` in ``signoff run`` on ``term_d100``, whose ``VT`` pin lies on track k = 3, and ``routed`` DRC on the demonstrator, where the router reaches that pin.
+     - ``drc`` in ``signoff run`` on every row cell, each of which draws the 0.20 µm ``VBN``, and ``routed`` DRC on the demonstrator, where the router may use track k = 3.
+       Since ``term_d100`` was redrawn no cell has a pin on track k = 3, so no drawn cell holds a wire there.
    * - 23
      - Bias current over temperature
      - major
@@ -209,6 +211,16 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - The power check ``python -m perivolt.power`` (``make power``, run by ``make test``) holds OpenSTA's total within 10% of the ngspice supply power at 10 fF and 60 fF on each output, at tt and ss, with its figures in ``reports/power.rst``.
        ``tests/test_power.py`` holds OpenSTA's sum on a Liberty of known tables to a hand figure.
        ``arcs`` in ``signoff run`` takes each pin's energy by another definition, which gives twice the table's figure, and its item passed (``doc/rx_cml.rst``, section 7).
+   * - 25
+     - Termination current
+     - major
+     - Each leg of ``term_d100`` carries 3.05 mA at 150 mV, on 0.20 µm Metal2 buses and a 0.29 µm ``VT`` strap, several times the kit's 2 mA/µm and 0.4 mA a cut.
+     - The current path is sized for the rated current, and the generator refuses less.
+       The block routes ``INP`` and ``INN`` with wires of the same rating.
+     - The generator's rating test ``tests/test_rating.py``, which rebuilds the cell with a bus 0.01 µm under its least width, a head one cut short and the ``VT`` bus untied, and refuses each, and the ``ileg_ma`` figure of ``term_d100_dc``.
+       ``doc/term_d100.rst``, section 6, gives each conductor with its current and density.
+       The routed-width test ``python -m perivolt.routes`` reads the demonstrator through OpenROAD's database and fails on a wire of those nets under 1.6 µm or a via under 8 cuts.
+       Not met yet: the demonstrator routes the inputs at 0.2 µm, and its test is a listed miss under ``plan:block:rated_inputs`` of ``signoff/pending``.
    * - 26
      - Bias current cold
      - major
@@ -227,6 +239,12 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
        ``tests/test_netlist.py`` runs it on small netlists, among them ``Y`` on ``sg13g2_buf_1`` and ``Y_N`` on the ``D`` pin of ``sg13g2_dfrbp_1``, which must fail.
        ``tests/test_liberty.py`` simulates the generated model in Icarus Verilog over all four input pairs and with X and Z on each input.
        Not built yet: ``cml2cmos``, which the netlist cases stand in for with a black box.
+   * - 33
+     - Termination with wire resistance
+     - critical
+     - ``signoff extract`` writes a capacitance-only netlist unless a cell asks for resistance, so ``term_d100`` read 98.4 Ω there and 118.4 Ω (tt) and 125.6 Ω (ss) with its buses extracted with resistance.
+     - Every row cell is extracted with resistance, and the termination's buses are wider with more vias.
+     - The rows ``term_d100_rdiff`` and ``term_d100_imbalance`` in ``signoff run`` on the netlist extracted with resistance (``parasitics = "rc"`` on ``term_d100``, ``bias_ref`` and ``rx_cml``).
    * - 36
      - Bias spread at a second draw
      - major
@@ -240,6 +258,21 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - The flow's ``buffer_ports`` step put ``sg13g2_buf_1`` on the block's ports, ``rx_cml``'s ``Y`` and ``Y_N`` among them, while the source Verilog shows none.
      - ``DONT_BUFFER_PORTS = 1`` in ``demo/config.mk``, and tests of the block read its routed netlist.
      - ``tests/test_routed.py`` runs ``perivolt/netlist.py`` on the routed ``6_final.v`` of the demonstrator.
+   * - 39
+     - Termination joint in poly
+     - critical
+     - The least poly crossing of the VDD rail that carries the leg current is 9.8 Ω at tt, and in series with one leg it puts the imbalance near −9%.
+     - The legs join inside the cell with nothing in series with one leg alone.
+     - ``term_d100`` draws both legs in the lower half, the ``INN`` leg the mirror image of the ``INP`` leg, joined at a shared ``VT`` head on the centre line.
+       The rows ``term_d100_imbalance`` and ``term_d100_rdiff`` in ``signoff run`` on the netlist extracted with resistance, and ``tests/test_layout.py``, which holds the two legs to mirror images on every layer.
+   * - 41
+     - Stripes test few positions
+     - minor
+     - A stripe's via stack covers a small part of a cell, so the demonstrator alone leaves most of each rail band untested.
+     - The project's own rail-band check of every row cell's GDS gates CI.
+     - ``python -m perivolt.railband`` in ``tests/test_railband.py``, run on every row cell in ``make test``, with shapes just inside and on the edge of each band on all three rail lines, every barred layer, shapes in subcells, and a missing GDS or cell, which must fail.
+       ``term_d100`` passes.
+       ``rx_cml`` and ``bias_ref`` cross the VDD rail band and are listed misses under ``railband:`` rows of ``signoff/pending`` until their redraw.
 
 The fault that removes one segment's only contact from ``esd_dn_sq`` must fail LVS, and the fault that swaps the ``rx_cml`` inputs in layout and schematic must fail ``logic``.
 They belong to no finding.
