@@ -36,7 +36,7 @@ The table below gives each pin's shape in cell coordinates.
      - 0.50 to 2.20
      - negative input, 50 Ω to ``VT``
    * - ``VT``
-     - Metal2
+     - Metal3
      - 30.24 to 32.16
      - 2.42 to 2.62
      - centre tap on P track k = 3, reached from above through the gap between the input buses
@@ -57,7 +57,6 @@ The table below gives each pin's shape in cell coordinates.
      - substrate ties, two pieces of one port
 
 Each input pin is a 1.92 µm piece of its bus, and the rest of the bus is an obstruction in the LEF abstract.
-With the whole 30 µm buses as pins, pin access in the global routing log of ``make demo`` took 83 s, and with the short pins it took 5 s.
 The gap between the ``INP`` and ``INN`` buses is 1.92 µm, so it holds a Metal4 track at any track offset, and the router reaches ``VT`` through it.
 The input pins lie on Metal4, not on the template's Metal2 pin layer, because only a bus on Metal4 carries the leg current in the lower half beside the ``VT`` bus.
 
@@ -110,16 +109,16 @@ The table below lists the wiring of the lower half.
      - 1.78 to 3.28
      - ``VT`` bus, 61.92 µm long
    * - Metal3
-     - 2.20 to 2.60
-     - ``VT`` bus, tied to the Metal2 bus by one row of Via2 at a 0.48 µm pitch
+     - 2.42 to 2.62
+     - ``VT`` bus, one minimum wire on P track k = 3, tied to the Metal2 bus by one row of Via2 at a 0.48 µm pitch
    * - Metal4
      - 0.50 to 2.20
      - ``INP`` and ``INN`` buses, each 30.0 µm long
 
 The input pads keep 0.38 µm from the ``VT`` bus and the Metal1 VSS rail.
-A first drawing with 5.6 µm pads 0.24 µm from the bus gave 26.3 fF on ``INP``, and shortening the pads alone removed 9.5 fF of it.
-The Metal3 strip starts where the Metal4 input bus ends, so the two do not overlap.
-It stops 0.24 µm below ``VBN``, because M3.e asks 0.24 µm beside a line wider than 0.39 µm over a run of more than 1 µm, more than the 0.21 µm of M3.b.
+The pads are short, because the side coupling of long pads beside the bus is a large part of the input's capacitance.
+The Metal3 strip is one minimum wire on a P track, so its pin stretch is the whole wire and the router's via lands on the pin alone.
+It keeps 0.22 µm from ``VBN`` and clears the Metal4 input bus, which ends at y = 2.20 µm.
 
 5 Rail bands
 ============
@@ -213,31 +212,31 @@ The contact layer has no rating in the kit's LEF, so the strip heads' contacts a
      - 32%
    * - ``VT`` bus, first stretch
      - Metal2 and Metal3
-     - 1.50 + 0.40 µm, 15 ties
+     - 1.50 + 0.20 µm, 15 ties
      - 0.38
-     - 0.20 mA/µm
-     - 10%
+     - 0.22 mA/µm
+     - 11%
    * - ``VT`` bus, second stretch
      - Metal2 and Metal3
-     - 1.50 + 0.40 µm, 16 ties
+     - 1.50 + 0.20 µm, 16 ties
      - 1.14
-     - 0.60 mA/µm
-     - 30%
+     - 0.67 mA/µm
+     - 34%
    * - ``VT`` bus, third stretch
      - Metal2 and Metal3
-     - 1.50 + 0.40 µm, 16 ties
+     - 1.50 + 0.20 µm, 16 ties
      - 1.91
-     - 1.00 mA/µm
-     - 50%
+     - 1.12 mA/µm
+     - 56%
    * - Joint across the centre line
      - Metal2 and Metal3
-     - 1.50 + 0.40 µm, 32 ties
+     - 1.50 + 0.20 µm, 32 ties
      - 3.05
-     - 1.61 mA/µm
-     - 80%
+     - 1.79 mA/µm
+     - 90%
    * - ``VT`` pin stretch
-     - Metal2
-     - 1.50 µm
+     - Metal3
+     - 0.20 µm
      - 0
      - none
      - 0%
@@ -308,7 +307,7 @@ Magic's extraction in ``signoff`` gives these capacitances on the input net, sum
    * - ``INP`` and ``VSS``
      - 4.56
    * - ``INP`` and ``VT``
-     - 4.40
+     - 3.99
    * - ``INP`` and ``VDD``
      - 1.49
    * - ``INP`` and its leg's middle nodes
@@ -341,5 +340,5 @@ The router reaches ``VT`` through the gap between the input buses, and the cell 
 
 The common-mode case is information only and is not a rating.
 With both inputs 0.15 V on the same side of ``VT``, the ``VT`` pin carries both legs, 6.1 mA at the rated figure and 5.73 mA at tt on the extracted netlist.
-The pin stretch then carries up to 3.05 mA each way on the 1.50 µm Metal2 bus and its Metal3 strip, within the kit's 2 mA/µm.
+The 0.20 µm Metal3 pin stretch then carries up to 3.05 mA each way until the Via2 ties hand it to the Metal2 bus, 15 mA/µm against the kit's 2 mA/µm.
 A block that drives ``VT`` with a DC common-mode current sizes its ``VT`` route and the via onto the pin for 6.1 mA.

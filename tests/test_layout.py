@@ -17,7 +17,6 @@ CONT        = (6, 0)
 NWELL       = (31, 0)
 POLY_RES    = (128, 0)
 METAL1_TEXT = (8, 25)
-METAL2_PIN  = (10, 2)
 METAL2_TEXT = (10, 25)
 METAL3_PIN  = (30, 2)
 METAL3_TEXT = (30, 25)
@@ -129,10 +128,10 @@ def placed(layout, top, pair):
 def test_termination_pins_sit_at_the_ends_and_centre(root):
     layout, top = flat(root, "term_d100")
     assert placed(layout, top, METAL4_TEXT) == [("INN", 61.2, 1.35), ("INP", 1.2, 1.35)]
-    assert placed(layout, top, METAL3_TEXT) == [("VBN", 31.2, 2.94)]
-    assert placed(layout, top, METAL2_TEXT) == [("VT", 31.2, 2.52)]
+    assert placed(layout, top, METAL3_TEXT) == [("VBN", 31.2, 2.94), ("VT", 31.2, 2.52)]
+    assert placed(layout, top, METAL2_TEXT) == []
     assert labels(layout, top, METAL1_TEXT) == [("VDD", 3.78), ("VSS", 0.0), ("VSS", 7.56)]
-    for pins, texts in ((METAL4_PIN, METAL4_TEXT), (METAL3_PIN, METAL3_TEXT), (METAL2_PIN, METAL2_TEXT)):
+    for pins, texts in ((METAL4_PIN, METAL4_TEXT), (METAL3_PIN, METAL3_TEXT)):
         shapes = region(layout, top, pins)
         for _, x, y in placed(layout, top, texts):
             point = db.Point(round(x / layout.dbu), round(y / layout.dbu))

@@ -132,7 +132,7 @@ def test_every_termination_conductor_is_within_its_rating(term_run):
     assert rows[("input head", "Metal1")] == ("0.80 um", 0.762, 0.8)
     assert rows[("INP and INN bus", "Metal4")][1:] == (3.05, 3.4)
     assert rows[("VT joint", "Metal2 and Metal3")][1] == 3.05
-    assert rows[("VT pin stretch", "Metal2")][1] == 0
+    assert rows[("VT pin stretch", "Metal3")][1] == 0
 
 
 @pytest.mark.parametrize("line", [

@@ -42,21 +42,25 @@ module Perivolt
     ARRAY_PITCH  = T.snap(VIA + [K.rule("V1_b1"), K.rule("Vn_b1")].max)   # three neighbours a cut
     CUT_SIZE     = { via1: K::VIA1_SIZE, via2: K::VIA2_SIZE, via3: K::VIA2_SIZE }.freeze
     METAL1_WIDE  = K.rule("M1_e")
-    METAL_WIDE   = K.rule("Mn_e")
+    METAL_SPACE  = K.rule("Mn_b")
+    METAL_WIDTH  = K.rule("Mn_a")
 
     # --- buses (um) ---------------------------------------------------------
 
     BAND_LOW     = T.snap(T::VSS_RAIL_Y.min + T::RAIL_BAND_CLEAR)
     BAND_HIGH    = T.snap(T::VDD_RAIL_Y - T::RAIL_BAND_CLEAR)
-    VBN_CLEAR    = T.snap(T::VBN_Y - T::VBN_WIDTH / 2.0 - METAL_WIDE)
+    VBN_CLEAR    = T.snap(T::VBN_Y - T::VBN_WIDTH / 2.0 - METAL_SPACE)
 
-    # Start the VT bus's Metal3 where the Metal4 input bus ends, so that
-    # the two do not overlap, and keep the input pads short and 0.38 um
-    # from the VT bus and the VSS rail, because their side coupling was a
-    # large part of the input's capacitance
+    # Draw the VT bus's Metal3 as one minimum wire on a P track, so that its
+    # pin stretch is the whole wire and the router's via lands on the pin
+    # alone. Keep the input pads short and 0.38 um from the VT bus and the
+    # VSS rail, because their side coupling was a large part of the input's
+    # capacitance
+    TAP_TRACK    = 3
     INPUT_BUS    = [BAND_LOW, 2.20].freeze            # Metal4
     TAP_BUS      = [1.78, BAND_HIGH].freeze           # Metal2
-    TAP_UPPER    = [INPUT_BUS[1], VBN_CLEAR].freeze   # Metal3
+    TAP_UPPER    = [T.snap(T.track_y(TAP_TRACK) - METAL_WIDTH / 2.0),
+                    T.snap(T.track_y(TAP_TRACK) + METAL_WIDTH / 2.0)].freeze   # Metal3
     INPUT_PAD    = [0.60, 1.40].freeze                # Metal2 and Metal3
     PAD_HALF     = 1.20
     PAD_ROWS     = 2
@@ -68,9 +72,6 @@ module Perivolt
     # at any offset, so that the router reaches the VT pin below
     CENTRE_GAP   = 1.92
 
-    # Put the VT pin on a Metal2 piece of the bus, centred on a P track as
-    # the template's signal pins are
-    TAP_TRACK    = 3
 
     # Mark only a short piece of each bus as the pin, because the router's
     # pin access took 83 s over the full 30 um buses
@@ -205,7 +206,7 @@ module Perivolt
         name = joint ? "VT joint" : "VT bus, stretch #{n + 1}"
         found << R::Stack.new(name, "Metal2", lower, "Metal3", upper, "Via2", count, current)
       end
-      found << R::Wire.new("VT pin stretch", "Metal2", lower, 0.0)
+      found << R::Wire.new("VT pin stretch", "Metal3", upper, 0.0)
     end
 
     # --- drawing ------------------------------------------------------------
@@ -273,11 +274,9 @@ module Perivolt
       d.box(:metal3, EDGE_INSET, TAP_UPPER[0], far, TAP_UPPER[1])
       tie_x(width).product(tie_y).each { |x, y| cut(d, :via2, x, y) }
 
-      y = T.track_y(TAP_TRACK)
-      half = K.rule("Mn_a") / 2.0
-      pin = [input_right(width), K.snap(y - half), K.snap(width - input_right(width)), K.snap(y + half)]
-      d.box(:metal2_pin, *pin)
-      d.text(:metal2_text, "VT", K.snap(width / 2.0), y)
+      pin = [input_right(width), TAP_UPPER[0], K.snap(width - input_right(width)), TAP_UPPER[1]]
+      d.box(:metal3_pin, *pin)
+      d.text(:metal3_text, "VT", K.snap(width / 2.0), T.track_y(TAP_TRACK))
     end
 
     def self.build
@@ -287,6 +286,9 @@ module Perivolt
       left = K.snap(first_body(width) - IMPLANT_PAST)
       unless T.implant_clear?(left, K.snap(width - left), width)
         raise "strip implant #{left} um from the cell side, under #{T::IMPLANT_INSIDE} um"
+      end
+      if TAP_UPPER[1] > VBN_CLEAR
+        raise "VT bus Metal3 reaches #{TAP_UPPER[1]} um, over #{VBN_CLEAR} um below VBN"
       end
       R.check(conductors(width))
 
