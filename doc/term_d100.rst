@@ -249,8 +249,8 @@ The joint also runs through the shared ``VT`` head's Metal1, which the table lea
 
 A strip is 197.2 Ω at tt by the ``rppd`` card, 260 Ω/sq over 0.85 µm by 1.476 µm (the model's width growth added) and 35 Ω·µm at each end.
 A chain is 394.3 Ω and eight chains in parallel 49.3 Ω, so 0.15 V drives 3.04 mA through a bare leg.
-The rated 3.05 mA is 0.15 V across 49.2 Ω, half the 98.4 Ω that the bench measures on a capacitance-only extraction of this layout at tt.
-Wiring adds 2.4 Ω a leg on the extracted netlist, so ``term_d100_dc`` measures a little less than the rated current in the rated case.
+The rated 3.05 mA is that figure rounded up.
+The extracted cell measures about 2.3 Ω a leg above the hand figure, which is its wiring, so ``term_d100_dc`` measures a little less than the rated current in the rated case.
 
 .. list-table::
    :header-rows: 1
@@ -261,16 +261,16 @@ Wiring adds 2.4 Ω a leg on the extracted netlist, so ``term_d100_dc`` measures 
      - ss
      - Rating
    * - Leg current in the rated case, ``ileg_ma`` (mA)
-     - 2.908
-     - 2.719
+     - 2.906
+     - 2.716
      - 3.05
 
-At the kit's ``bcs`` resistor section and −40 °C, outside the corners of this release, the same netlist gave 3.11 mA a leg, which puts the input and ``VT`` heads at 97% of the Metal1 rating.
+A corner of lower resistance than those of this release raises the leg current above 3.05 mA, and the input and ``VT`` heads, at 95% of the Metal1 rating, have the least margin for it.
 
 8 Results
 =========
 
-The figures below come from ``signoff sim signoff/perivolt.toml term_d100_dc`` and ``signoff sim signoff/perivolt.toml term_d100_mc --corner tt --samples 30``, after ``signoff extract signoff/perivolt.toml term_d100``, on the netlist extracted with wire resistance.
+The figures below come from ``signoff run signoff/perivolt.toml`` on the netlist extracted with wire resistance, at the corners of the specification.
 The resistance bench drives 1 mA across the pair with ``VT`` at 0.87 V and again at 0.93 V.
 The imbalance bench drives 1 mA into each leg with ``VT`` at 0.9 V and takes 100 (R_P − R_N)/(R_P + R_N) from each mismatch sample.
 
@@ -283,18 +283,18 @@ The imbalance bench drives 1 mA into each leg with ``VT`` at 0.9 V and takes 100
      - ss
      - Limit
    * - Differential resistance (Ω)
-     - 103.15
-     - 110.34
+     - 103.25
+     - 110.44
      - 85 to 115
    * - Imbalance, mean ± 3σ of 30 samples (%)
-     - −0.60 to 0.60
+     - −0.59 to 0.59
      - tt only
      - −1 to 1
 
 The resistance is the same to the printed digit at both ends of ``VT``.
-The 30 samples have σ = 0.199% and a mean of 0.0003%.
-The nominal netlist gives −0.00002%, so the mirrored wiring leaves no systematic part.
-A run of 300 samples (``signoff sim signoff/perivolt.toml term_d100_mc --corner tt --samples 300``) gave σ = 0.229% and mean ± 3σ from −0.69% to 0.69%.
+The 30 samples have σ = 0.197% and a mean of 0.0003%.
+Without mismatch (``signoff sim signoff/perivolt.toml term_d100_mc --corner tt --samples 0``) the imbalance is −0.00002%, so the mirrored wiring leaves no systematic part.
+A run of 300 samples (``signoff sim signoff/perivolt.toml term_d100_mc --corner tt --samples 300``) gave σ = 0.227% and mean ± 3σ from −0.68% to 0.68%.
 
 Magic's extraction in ``signoff`` gives these capacitances on the input net, summed over the net's resistor nodes.
 
