@@ -4,28 +4,15 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
-from helpers import variant
+from helpers import klayout, variant
 
 ROOT     = Path(__file__).resolve().parent.parent
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYERS   = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 METAL2   = "  DCCURRENTDENSITY AVERAGE 2 ;\nEND Metal2"
-
-
-def klayout(root, script, tmp_path, pdk_root=None, **values):
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
-                       TMPDIR=str(tmp_path))
-    if pdk_root is not None:
-        environment["PDK_ROOT"] = str(pdk_root)
-    command = ["klayout", "-zz"]
-    for name, value in values.items():
-        command += ["-rd", f"{name}={value}"]
-    command += ["-r", str(root / "tests" / "cases" / script)]
-    return subprocess.run(command, capture_output=True, text=True, env=environment)
 
 
 @pytest.fixture

@@ -4,27 +4,15 @@
 
 import json
 import os
-import subprocess
 from decimal import Decimal
 
 import pytest
-from helpers import variant
+from helpers import klayout, variant
 
 from perivolt import template
 
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 PITCH      = "TEMPLATE_TRACK_PITCH      = 0.42"
-
-
-def klayout(root, script, pdk_root=None, **values):
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    if pdk_root is not None:
-        environment["PDK_ROOT"] = str(pdk_root)
-    command = ["klayout", "-zz"]
-    for name, value in values.items():
-        command += ["-rd", f"{name}={value}"]
-    command += ["-r", str(root / "tests" / "cases" / script)]
-    return subprocess.run(command, capture_output=True, text=True, env=environment)
 
 
 @pytest.fixture
