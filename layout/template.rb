@@ -208,9 +208,29 @@ module Perivolt
 
     # --- drawing ------------------------------------------------------------
 
+    # Spans of [left, right] that keep their Activ once the gaps are cut out
+    def tap_spans(width, gaps)
+      spans = [[0.0, width]]
+      gaps.sort.each do |left, right|
+        unless left < right && left > 0 && right < width
+          raise ArgumentError, "tap gap #{left} to #{right} um is not inside the cell"
+        end
+        spans = spans.flat_map do |from, to|
+          next [[from, to]] if right <= from || left >= to
+          [[from, left], [right, to]].select { |a, b| b > a }
+        end
+      end
+      spans = spans.map { |from, to| [snap(from), snap(to)] }
+      narrow = spans.find { |from, to| to - from < Perivolt::Kit.rule("Act_a") - 1e-9 }
+      raise ArgumentError, "tap gaps leave Activ #{narrow[0]} to #{narrow[1]} um, under Act.a" if narrow
+      spans
+    end
+
     # Draw the parts that every row cell shares: rails, well, taps, VBN and
-    # the outline. The cell draws its own devices and signal pins.
-    def draw(layout, cell, sites)
+    # the outline. The cell draws its own devices and signal pins. Each of
+    # vdd_gaps is an x span where the VDD tap leaves out its Activ and
+    # contacts, so that poly or a resistor can pass under the rail.
+    def draw(layout, cell, sites, vdd_gaps: [])
       width = width_for_sites(sites)
       layer = ->(key) { Perivolt::Kit.layer(layout, key) }
       kit = Perivolt::Kit
@@ -230,9 +250,14 @@ module Perivolt
 
       # taps: substrate under VSS, well under VDD
       contacts = (0...sites).map { |site| snap(TAP_CONTACT_X + site * SITE_WIDTH + kit::CONT_SIZE / 2.0) }
+      enclose  = kit::CONT_SIZE / 2.0 + kit.rule("Cnt_c")
       rail_y.each do |y|
-        kit.box(cell, layer.(:activ), 0, snap(y - TAP_ACTIV_HALF), width, snap(y + TAP_ACTIV_HALF))
-        contacts.each { |x| kit.square(cell, layer.(:cont), x, y, kit::CONT_SIZE) }
+        spans = y == VDD_RAIL_Y ? tap_spans(width, vdd_gaps) : [[0.0, width]]
+        spans.each do |left, right|
+          kit.box(cell, layer.(:activ), left, snap(y - TAP_ACTIV_HALF), right, snap(y + TAP_ACTIV_HALF))
+          inside = contacts.select { |x| x - enclose >= left - 1e-9 && x + enclose <= right + 1e-9 }
+          inside.each { |x| kit.square(cell, layer.(:cont), x, y, kit::CONT_SIZE) }
+        end
       end
       VSS_RAIL_Y.each do |y|
         kit.box(cell, layer.(:psd), -TAP_IMPLANT_PAST, snap(y - TAP_IMPLANT_HALF),

@@ -213,3 +213,26 @@ def test_kit_refuses_without_pdk_root(root):
     run = klayout(root, "kit_rules.rb", pdk_root="")
     assert run.returncode != 0
     assert "PDK_ROOT is not set" in run.stdout + run.stderr
+
+
+# --- tap gaps ---------------------------------------------------------------
+
+def test_vdd_tap_gaps_leave_out_activ_and_contacts(root):
+    run = klayout(root, "tap_gaps.rb")
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert "rail 0.0: activ 0.000-4.800 contacts 10" in lines
+    assert "rail 3.78: activ 0.000-0.600 1.100-2.000 3.000-4.800 contacts 5" in lines
+    assert "rail 7.56: activ 0.000-4.800 contacts 10" in lines
+
+
+@pytest.mark.parametrize("line", [
+    "gap 4.0 to 4.5: accepted",
+    "gap 4.0 to 4.65: accepted",
+    "gap 4.0 to 4.66: refused (ArgumentError)",
+    "gap 4.5 to 4.9: refused (ArgumentError)",
+    "gap 3.0 to 3.0: refused (ArgumentError)",
+], ids=["inside", "Act.a sliver left", "under Act.a", "past the side", "no width"])
+def test_vdd_tap_gap_limits(root, line):
+    run = klayout(root, "tap_gaps.rb")
+    assert line in run.stdout.splitlines()
