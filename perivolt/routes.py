@@ -5,21 +5,17 @@
 from __future__ import annotations
 
 import argparse
-import json
-import shutil
-import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from decimal import ROUND_CEILING, Decimal, InvalidOperation
 from pathlib import Path
 
+from . import openroad
 from .grid import GridError, Stream, microns, number
 
 READER     = Path(__file__).with_name("routes_reader.py")
 WIDTH_STEP = Decimal("0.1")
 KINDS      = ("ROUTING", "CUT")
-LOG_LINES  = 12
 
 
 class RoutesError(ValueError):
@@ -110,39 +106,10 @@ def read_ratings(path: Path | str) -> dict[str, Rating]:
 
 # --- OpenROAD ---------------------------------------------------------------
 
-# OpenROAD runs in a scratch folder, so hand it whole paths
-def absolute(path: Path | str) -> str:
-    return str(Path(path).resolve())
-
-
 def read_routes(nets: list[str], database: Path | str | None = None, def_path: Path | str | None = None,
                 lefs: list[Path | str] = ()) -> dict:
-    if database is not None:
-        inputs, arguments = [database], ["--db", absolute(database)]
-    else:
-        if def_path is None or not lefs:
-            raise RoutesError("give a database, or a DEF with its LEF files")
-        inputs = [*lefs, def_path]
-        arguments = [word for path in lefs for word in ("--lef", absolute(path))] + ["--def", absolute(def_path)]
-    for path in inputs:
-        if not Path(path).is_file():
-            raise RoutesError(f"{path} is missing")
-    if not shutil.which("openroad"):
-        raise RoutesError("openroad is not on PATH")
-
-    with tempfile.TemporaryDirectory(prefix="perivolt_routes_") as folder:
-        out = Path(folder) / "routes.json"
-        command = ["openroad", "-no_init", "-python", "-exit", str(READER), str(out), *arguments]
-        command += [word for name in nets for word in ("--net", name)]
-        run = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-        if run.returncode != 0 or not out.is_file():
-            output = (run.stdout + run.stderr).splitlines()
-            shown = [line for line in output if "ERROR" in line] or output
-            raise RoutesError(f"OpenROAD stopped with status {run.returncode}: " + "\n".join(shown[-LOG_LINES:]))
-        report = json.loads(out.read_text(encoding="utf-8"))
-    if "error" in report:
-        raise RoutesError(f"OpenROAD: {report['error']}")
-    return report
+    arguments = openroad.block_arguments(database, def_path, lefs)
+    return openroad.run(READER, arguments + [word for name in nets for word in ("--net", name)])
 
 
 # --- judging ----------------------------------------------------------------
