@@ -21,8 +21,7 @@ export ADDITIONAL_GDS   = $(ROW_GDS)
 export ADDITIONAL_SITES = $(TEMPLATE_SITE_NAME)
 
 # Hand the Tcl hooks the template numbers that they read
-export TEMPLATE_SITE_NAME TEMPLATE_KIT_SITE TEMPLATE_SITE_WIDTH TEMPLATE_CELL_HEIGHT
-export TEMPLATE_RAIL_LAYER TEMPLATE_RAIL_WIDTH TEMPLATE_TRACK_LAYERS TEMPLATE_TRACK_PITCH
+export TEMPLATE_SITE_NAME TEMPLATE_KIT_SITE TEMPLATE_SITE_WIDTH TEMPLATE_TRACK_LAYERS TEMPLATE_TRACK_PITCH
 
 # --- sources ----------------------------------------------------------------
 
@@ -33,23 +32,13 @@ export SDC_FILE      = $(DESIGN_DIR)/perivolt_demo.sdc
 
 # Put the core's lower edge on a whole slot from the die's, since the
 # floorplan snaps it there, and keep the core a whole number of slots high
-export DIE_AREA  = 0 0 171.36 151.20
-export CORE_AREA = 20.16 22.68 151.20 128.52
+export DIE_AREA  = 0 0 151.20 151.20
+export CORE_AREA = 20.16 22.68 131.04 128.52
 
+# Leave PDN_TCL to the platform, whose TopMetal1 stripes place_rows.tcl
+# reads from the same script
 export MAKE_TRACKS        = $(DESIGN_DIR)/make_tracks.tcl
 export POST_FLOORPLAN_TCL = $(DESIGN_DIR)/place_rows.tcl
-
-# --- power grid -------------------------------------------------------------
-
-# Space the TopMetal1 stripes 113.4 um apart, so a gap holds bias_ref;
-# place_rows.tcl keeps the row cells out from under them. The TopMetal2
-# stripes run along the rows and drop no vias to them, so they keep the
-# platform's spacing doubled.
-export PDN_TCL                = $(DESIGN_DIR)/pdn.tcl
-export PERIVOLT_STRIPE_OFFSET = 13.6
-export PERIVOLT_STRIPE_PITCH  = 226.8
-export PERIVOLT_STRIPE_WIDTH  = 2.2
-export PERIVOLT_CROSS_PITCH   = 151.2
 
 # --- place and route --------------------------------------------------------
 

@@ -16,7 +16,8 @@ DEMO_LEF     := $(DEMO_RESULTS)/perivolt_demo.lef
 DEMO_VIEW    := build/lef/perivolt_demo.lef
 
 DEMO_VIEWS   := lef/perivolt_site.lef $(ROW_CELLS:%=build/lef/%.lef) $(ROW_CELLS:%=build/gds/%.gds)
-DEMO_SOURCES := $(wildcard demo/*.v demo/*.sdc demo/*.tcl demo/*.mk) layout/template.mk
+DEMO_GRID    := $(FLOW_HOME)/platforms/ihp-sg13g2/pdn.tcl
+DEMO_SOURCES := $(wildcard demo/*.v demo/*.sdc demo/*.tcl demo/*.mk) layout/template.mk $(DEMO_GRID)
 
 .PHONY: demo
 

@@ -1,28 +1,136 @@
 # ---------------------------------------------------------------------------
-# place_rows.tcl: fixed placement of the row cells between stripes
+# place_rows.tcl: fixed placement of the row cells under the stripes
 # ---------------------------------------------------------------------------
 
 # Slots count upwards from the core's lower edge, two CoreSite rows each.
-# Cells that share a slot go left to right in the order given.
+# Stripes count from the core's left edge, VSS first. Each cell puts the
+# x given in um, or its centre, on its stripe's centre line and moves back
+# inside the core where it would leave it. clock_rx puts its crossings of
+# the VDD rail under the VDD stripe, so the routed check sees a via stack
+# over them.
 set placements {
-    data_term   4
-    data_rx     4
-    bias        6
-    clock_term  8
-    clock_rx    8
+    data_term    4  0  centre
+    data_rx      4  2  centre
+    bias         6  1  centre
+    clock_term   8  2  centre
+    clock_rx    10  1  28.04
 }
 
-# TopMetal1 stripes of pdn.tcl, from the values that config.mk exports.
-# Their centres sit at the offset from the core's edge and every half pitch
-# after it, VSS and VDD in turn, and each carries via stacks down to every
-# Metal1 rail.
-set stripe_offset $::env(PERIVOLT_STRIPE_OFFSET)
-set stripe_pitch  $::env(PERIVOLT_STRIPE_PITCH)
-set stripe_width  $::env(PERIVOLT_STRIPE_WIDTH)
-set stripe_margin 1.0
+# Stripes of the grid script that the flow runs, the platform's own
+set grid_script  $::env(PDN_TCL)
+set stripe_layer TopMetal1
 
 # Pass values as arguments, because the flow sources this file inside a
 # procedure and its variables are not global
+
+# --- grid script ------------------------------------------------------------
+
+# Run the grid script in a child interpreter whose pdn commands only keep
+# their arguments, so the stripes follow the script without a copy of it
+proc grid_commands {path} {
+    set child [interp create]
+    interp eval $child {
+        set ::commands {}
+        proc record {name args} {
+            lappend ::commands [list $name $args]
+        }
+        foreach name {set_voltage_domain define_pdn_grid add_pdn_stripe} {
+            interp alias {} $name {} record $name
+        }
+        proc unknown {args} {}
+    }
+    if {[catch {interp eval $child [list source $path]} message]} {
+        interp delete $child
+        error "$path did not run: $message"
+    }
+    set commands [interp eval $child {set ::commands}]
+    interp delete $child
+    return $commands
+}
+
+proc option {words name default} {
+    set index [lsearch -exact $words $name]
+    if {$index < 0} {
+        return $default
+    }
+    return [lindex $words [expr {$index + 1}]]
+}
+
+# Width, pitch and offset of the layer's stripes and their nets in turn.
+# define_pdn_grid starts with the ground net unless told otherwise.
+proc stripe_values {path layer} {
+    set stripes {}
+    set first   GROUND
+    set nets    {}
+    foreach command [grid_commands $path] {
+        lassign $command name words
+        switch $name {
+            set_voltage_domain {
+                set nets [dict create POWER [option $words -power {}] GROUND [option $words -ground {}]]
+            }
+            define_pdn_grid {
+                set first [option $words -starts_with $first]
+            }
+            add_pdn_stripe {
+                if {[option $words -layer {}] eq $layer} {
+                    lappend stripes $words
+                }
+            }
+        }
+    }
+    if {[llength $stripes] != 1} {
+        error "$path has [llength $stripes] $layer stripe commands, not one"
+    }
+    set words [lindex $stripes 0]
+    foreach name {-spacing -number_of_straps -nets} {
+        if {[lsearch -exact $words $name] >= 0} {
+            error "$path gives $layer stripes $name, which this script does not read"
+        }
+    }
+    set first [option $words -starts_with $first]
+    if {$nets eq "" || [dict get $nets POWER] eq "" || [dict get $nets GROUND] eq ""} {
+        error "$path sets no voltage domain with a power and a ground net"
+    }
+    set values {}
+    foreach name {-width -pitch -offset} {
+        set value [option $words $name {}]
+        if {![string is double -strict $value]} {
+            error "$path gives $layer stripes no number for $name"
+        }
+        lappend values $value
+    }
+    set second [expr {$first eq "GROUND" ? "POWER" : "GROUND"}]
+    return [list {*}$values [list [dict get $nets $first] [dict get $nets $second]]]
+}
+
+# --- stripes ----------------------------------------------------------------
+
+# Extent and net of each stripe. The grid puts the first centre line at
+# the offset from the core's left edge and, with no spacing given, the
+# nets half a pitch apart.
+proc stripes {core units values} {
+    lassign $values width pitch offset nets
+    set spans {}
+    set step [expr {round($pitch * $units / 2)}]
+    set half [expr {round($width * $units / 2)}]
+    set turn 0
+    for {set x [expr {[$core xMin] + round($offset * $units)}]} {$x < [$core xMax]} {incr x $step} {
+        lappend spans [list [expr {$x - $half}] [expr {$x + $half}] [lindex $nets $turn]]
+        set turn [expr {1 - $turn}]
+    }
+    return $spans
+}
+
+proc under {spans left right} {
+    set found {}
+    foreach span $spans {
+        lassign $span low high net
+        if {$left < $high && $right > $low} {
+            lappend found $span
+        }
+    }
+    return $found
+}
 
 # --- rows -------------------------------------------------------------------
 
@@ -65,37 +173,6 @@ proc check_slot_site {block row slot} {
     error "slot $slot has no $::env(TEMPLATE_SITE_NAME) row"
 }
 
-# --- stripe keep-outs -------------------------------------------------------
-
-# Spans around each stripe
-proc keepouts {core units offset pitch width margin} {
-    set spans {}
-    set step [expr {round($pitch * $units / 2)}]
-    set half [expr {round(($width / 2 + $margin) * $units)}]
-    for {set x [expr {[$core xMin] + round($offset * $units)}]} {$x - $half < [$core xMax]} {incr x $step} {
-        lappend spans [list [expr {$x - $half}] [expr {$x + $half}]]
-    }
-    return $spans
-}
-
-# First site at or after x that clears each span
-proc clear_x {spans x width row_x site} {
-    while {1} {
-        set moved $x
-        foreach span $spans {
-            lassign $span left right
-            if {$moved < $right && $moved + $width > $left} {
-                set moved $right
-            }
-        }
-        set moved [expr {$row_x + (($moved - $row_x + $site - 1) / $site) * $site}]
-        if {$moved == $x} {
-            return $x
-        }
-        set x $moved
-    }
-}
-
 # --- placement --------------------------------------------------------------
 
 proc place_row_cells {placements spans} {
@@ -103,10 +180,13 @@ proc place_row_cells {placements spans} {
     set units [$block getDbUnitsPerMicron]
     set rows  [core_rows $block]
 
-    foreach {name slot} $placements {
+    foreach {name slot stripe at} $placements {
         set instance [$block findInst $name]
         if {$instance eq "NULL" || $instance eq ""} {
             error "instance $name is not in the netlist"
+        }
+        if {$stripe < 0 || $stripe >= [llength $spans]} {
+            error "$name asks for stripe $stripe, and the core holds [llength $spans]"
         }
 
         # Slot and site
@@ -115,28 +195,64 @@ proc place_row_cells {placements spans} {
         set site  [[$row getSite] getWidth]
         set width [[$instance getMaster] getWidth]
         lassign [$row getOrigin] row_x row_y
+        set row_end [[$row getBBox] xMax]
 
-        # Next free place
-        if {![info exists cursor($slot)]} {
-            set cursor($slot) $row_x
+        # On the stripe, on a site, inside the row
+        lassign [lindex $spans $stripe] low high
+        set at [expr {$at eq "centre" ? $width / 2 : round($at * $units)}]
+        if {$at < 0 || $at > $width} {
+            error "$name puts a point outside the cell on stripe $stripe"
         }
-        set x [clear_x $spans $cursor($slot) $width $row_x $site]
-        if {$x + $width > [[$row getBBox] xMax]} {
+        set x [expr {($low + $high) / 2 - $at}]
+        set x [expr {$row_x + round(double($x - $row_x) / $site) * $site}]
+        set x [expr {max($row_x, min($x, $row_end - $width))}]
+        if {$x + $width > $row_end} {
             error "$name does not fit in slot $slot"
         }
+
+        # Clear of the cells already in the slot
+        if {[info exists taken($slot)]} {
+            foreach other $taken($slot) {
+                lassign $other other_name left right
+                if {$x < $right && $x + $width > $left} {
+                    error "$name overlaps $other_name in slot $slot"
+                }
+            }
+        }
+        lappend taken($slot) [list $name $x [expr {$x + $width}]]
 
         # Fixed origin
         $instance setOrient R0
         $instance setOrigin $x $row_y
         $instance setPlacementStatus FIRM
-        set cursor($slot) [expr {$x + $width}]
 
-        utl::report [format "Placed %s at (%.3f, %.3f) R0 FIRM in slot %d" \
-            $name [expr {double($x) / $units}] [expr {double($row_y) / $units}] $slot]
+        # Stripes over it
+        set master [[$instance getMaster] getName]
+        if {![info exists nets($master)]} {
+            set nets($master) {}
+        }
+        set found {}
+        foreach span [under $spans $x [expr {$x + $width}]] {
+            lassign $span low high net
+            lappend found [format "%s %.3f" $net [expr {($low + $high) / 2.0 / $units}]]
+            lappend nets($master) $net
+        }
+        utl::report [format "Placed %s at (%.3f, %.3f) R0 FIRM in slot %d, under %s" \
+            $name [expr {double($x) / $units}] [expr {double($row_y) / $units}] $slot \
+            [expr {$found eq "" ? "no stripe" : [join $found ", "]}]]
+    }
+
+    # Each kind under a stripe of each net
+    set supplies [lsort -unique [lmap span $spans {lindex $span 2}]]
+    foreach master [lsort [array names nets]] {
+        foreach net $supplies {
+            if {[lsearch -exact $nets($master) $net] < 0} {
+                error "no $master lies under a $net stripe"
+            }
+        }
     }
 }
 
 set block [ord::get_db_block]
-set spans [keepouts [$block getCoreArea] [$block getDbUnitsPerMicron] \
-    $stripe_offset $stripe_pitch $stripe_width $stripe_margin]
+set spans [stripes [$block getCoreArea] [$block getDbUnitsPerMicron] [stripe_values $grid_script $stripe_layer]]
 place_row_cells $placements $spans

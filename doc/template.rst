@@ -228,24 +228,98 @@ The demonstrator in ``demo/`` is the reference use, and it supplies the settings
      - ``demo/make_tracks.tcl``, 0.42 µm y pitch and offset 0 on Metal1 and Metal3
      - the flow's own ``make_tracks.tcl`` uses a 0.48 µm pitch
    * - ``POST_FLOORPLAN_TCL``
-     - ``demo/place_rows.tcl``, each template cell R0 and FIRM on an even slot, between TopMetal1 stripes
-     - keeps power via stacks off the cells, before the grid is built
+     - ``demo/place_rows.tcl``, each template cell R0 and FIRM on an even slot, on a TopMetal1 stripe
+     - puts each kind of row cell under a VDD and a VSS stripe, before the grid is built
    * - ``PDN_TCL``
-     - ``demo/pdn.tcl``, the platform's grid with TopMetal1 stripes 113.4 µm apart and TopMetal2 stripes 75.6 µm apart
-     - a gap between TopMetal1 stripes holds ``bias_ref``, which is 106.56 µm wide
+     - not set, so the platform's own ``pdn.tcl`` builds the grid
+     - a row cell sits in a block as a kit cell does
    * - ``PRE_GLOBAL_ROUTE_TCL``
      - ``demo/analog_nets.tcl``, dont_touch on the nets at the template cells' ``INP``, ``INN``, ``VT``, ``VBN``, ``IOUT``, ``A``, ``A_N``, ``Y`` and ``Y_N`` pins
      - the repair step after global routing stops with RSZ-0074 on a net that ends on two pins of one cell
 
-The block's power grid drops via stacks from Metal1 to TopMetal1 on every rail under each TopMetal1 stripe.
-OpenROAD's grid generator does not look inside standard cells.
-The rail bands keep those stacks clear of ``VBN`` and of signal metal, and the placement keeps them off the cells' listed crossings.
-
 ``make_tracks`` adds its pattern to an existing grid, so the demonstrator's script destroys the platform's Metal1 and Metal3 grids before it makes its own.
 The ``PerivoltSlot`` rows alternate R0 and MX like the kit's rows, so only every other slot is an R0 slot, and the placement script refuses an odd one.
-The platform's TopMetal1 stripes alternate VDD and VSS every 37.8 µm and are 2.2 µm wide.
-With a 1.0 µm margin on each side of a stripe, a template cell of up to 33.6 µm fits between two stripes of that grid.
-The demonstrator's own grid spaces them 113.4 µm apart, which leaves 109.2 µm for template cells.
-Its TopMetal2 stripes run along the rows and drop no vias to them, so they keep a spacing of 75.6 µm.
-``config.mk`` exports the stripe offset, pitch and width once, and both ``demo/pdn.tcl`` and ``demo/place_rows.tcl`` read them.
-It also exports the template's site names, rail layer and width, slot height and track layers and pitch, which the Tcl hooks read from the environment.
+``config.mk`` exports the template's site names, site width and track layers and pitch, which the Tcl hooks read from the environment.
+
+7.1 Power grid
+--------------
+
+The platform's grid has TopMetal1 stripes across the rows and TopMetal2 stripes along them, both 2.2 µm wide at a pitch of 75.6 µm.
+The first stripe's centre lies 13.6 µm from the core's left or lower edge, and VSS and VDD follow in turn every 37.8 µm.
+Under each TopMetal1 stripe the grid drops a via stack from TopMetal1 to every Metal1 rail of its own net.
+OpenROAD's grid generator does not look inside the cells, so only the rail bands of section 5 keep a stack clear of a cell's own metal.
+
+The demonstrator's core runs from x = 20.16 µm to x = 131.04 µm and holds three TopMetal1 stripes, given here by their centre x.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Stripe
+     - Net
+     - Centre x (µm)
+   * - 0
+     - VSS
+     - 33.76
+   * - 1
+     - VDD
+     - 71.56
+   * - 2
+     - VSS
+     - 109.36
+
+7.2 Placement under the stripes
+-------------------------------
+
+The placement script reads the TopMetal1 stripes from the grid script that the flow runs.
+It runs that script in a child interpreter whose grid commands only keep their arguments, so the placement follows the platform's values without a copy of them.
+Each cell puts a given point, its centre unless told otherwise, on the centre line of a given stripe and moves back inside the core where it would leave it.
+The script stops the flow when a kind of row cell lies under no stripe of one of the two nets.
+
+The table gives the place of each row cell and the stripes over it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 10 24 32
+
+   * - Instance
+     - Cell
+     - Slot
+     - x (µm)
+     - Stripes over it
+   * - ``data_term``
+     - ``term_d100``
+     - 4
+     - 20.16 to 82.56
+     - 0 (VSS) and 1 (VDD)
+   * - ``data_rx``
+     - ``rx_cml``
+     - 4
+     - 89.76 to 129.12
+     - 2 (VSS)
+   * - ``bias``
+     - ``bias_ref``
+     - 6
+     - 20.16 to 126.72
+     - 0 (VSS), 1 (VDD) and 2 (VSS)
+   * - ``clock_term``
+     - ``term_d100``
+     - 8
+     - 68.64 to 131.04
+     - 1 (VDD) and 2 (VSS)
+   * - ``clock_rx``
+     - ``rx_cml``
+     - 10
+     - 43.68 to 83.04
+     - 1 (VDD)
+
+``bias_ref`` is wider than the 75.6 µm pitch and always lies under stripes of both nets.
+A ``term_d100``, 62.4 µm wide, takes both nets in one instance where it covers two neighbouring stripes.
+An ``rx_cml``, 39.36 µm wide, is placed under one stripe, so the two ``rx_cml`` take one net each.
+``clock_rx`` puts x = 28.04 µm of the cell on the VDD stripe, over its crossings of the VDD rail, so the block's ``routed`` check sees a via stack there.
+The two ``term_d100`` sit with the stripes at different points of the cell.
+
+``tests/test_routed.py`` reads the routed block's database in ``openroad -python`` with ``perivolt/stripes.py``.
+It fails unless each kind of row cell overlaps a TopMetal1 stripe of VDD and one of VSS, in one instance or across its instances.
+``tests/test_stripes.py`` runs the same check on small blocks.
+A kind under one net only, a cell that only abuts a stripe, a ring in place of a stripe, an unplaced cell, a missing block and a database without a block must fail.

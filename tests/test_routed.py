@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_routed.py: demonstrator tracks, rows, CML loads and input routes
+# test_routed.py: demonstrator tracks, rows, stripes, loads and routes
 # ---------------------------------------------------------------------------
 
 import os
@@ -7,11 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from perivolt import grid, netlist, routes
+from perivolt import grid, netlist, routes, stripes
 
 RESULTS   = Path("build/demo/results/ihp-sg13g2/perivolt_demo/base")
 PLATFORM  = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "lef"
 INPUTS    = ["DATA_INP", "DATA_INN", "CLOCK_INP", "CLOCK_INN"]
+ROW_CELLS = ["term_d100", "bias_ref", "rx_cml"]
 RATED_ROW = "plan:block:rated_inputs"
 
 # Each leg of term_d100 at 150 mV
@@ -29,11 +30,19 @@ def pending_reason(root, key):
 def test_demonstrator_keeps_template_tracks_and_row_pairs(root):
     routed = root / RESULTS / "6_final.def"
     assert routed.is_file(), f"{routed} is missing; run make demo"
-    views = [root / "build" / "lef" / f"{cell}.lef" for cell in ("term_d100", "bias_ref", "rx_cml")]
+    views = [root / "build" / "lef" / f"{cell}.lef" for cell in ROW_CELLS]
     views.append(PLATFORM / "sg13g2_stdcell.lef")
     result = grid.check(routed, views)
     assert result.passed, "\n".join(result.lines())
     assert result.cells == 5
+
+
+def test_demonstrator_puts_each_row_cell_under_a_vdd_and_a_vss_stripe(root):
+    database = root / RESULTS / "6_final.odb"
+    assert database.is_file(), f"{database} is missing; run make demo"
+    result = stripes.check(ROW_CELLS, database=database)
+    assert result.passed, "\n".join(result.lines())
+    assert (result.cells, result.kinds) == (5, 3)
 
 
 # The routed netlist, not the source, holds what the flow added
