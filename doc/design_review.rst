@@ -117,8 +117,7 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - ``VBN`` moves to Metal3 at y = 2.94 µm.
        Metal2 to Metal5 keep 0.50 µm clear of each rail centre line except at crossings that the cell's datasheet lists, and template cells sit between TopMetal1 stripes.
      - ``routed`` in ``signoff run``, whose LVS of the demonstrator's GDS would find a via stack on a template cell's metal as a short.
-       The demonstrator's placement script keeps template cells between TopMetal1 stripes.
-       Finding 38 replaces the listed crossings and the placement between stripes, and the rail-band check of finding 41 covers every cell.
+       Finding 38 replaces the listed crossings and the placement between stripes: the demonstrator places each kind of row cell under a TopMetal1 stripe of each net, and the rail-band check of finding 41 covers every cell.
    * - 12
      - Two limits in one rate row
      - minor
@@ -155,8 +154,8 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - minor
      - The grid's via stack puts a Metal5 pad 0.31 µm either side of a rail centre, more than the 0.50 µm rail band allows for.
      - Metal5 keeps 0.60 µm clear of each rail centre, and Metal2 to Metal4 keep 0.50 µm.
-     - Not built yet: ``routed`` DRC with a template cell under a TopMetal1 stripe, run once when a cell first uses Metal5.
-       ``term_d100`` uses no Metal5.
+     - ``routed`` DRC in ``signoff run``, with each kind of row cell under a TopMetal1 stripe of each net (``tests/test_routed.py``), and the rail-band check, which holds Metal5 0.60 µm clear.
+       No cell uses Metal5 yet.
    * - 17
      - Buffer repair on analog nets
      - major
