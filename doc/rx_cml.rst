@@ -68,6 +68,7 @@ The P half holds ``A`` and ``Y_N`` below the VDD rail, and the N half holds ``A_
 
 The pair steers the tail current into one load or the other.
 The tail is two copies of the ``bias_ref`` diode M1 at its length of 3.5 µm, so it carries twice the reference current.
+Each half drains into a tail node of its own, ``TAIL`` under XMA and ``TAIL_N`` under XMB, and the resistor XRT joins the two.
 The devices are listed below as in ``cells/rx_cml/rx_cml.spice``.
 
 .. list-table::
@@ -94,8 +95,15 @@ The devices are listed below as in ``cells/rx_cml/rx_cml.spice``.
      - 7.6, 8 fingers each
      - 3.5
      - tail, one half in each NMOS band
+   * - XRT
+     - ``rppd``
+     - 10
+     - 0.9
+     - joins ``TAIL`` and ``TAIL_N`` under the VDD rail
 
 The pair is larger than the 4/0.4 µm that the Perivolt Design Review found for the offset row (finding 4), which leaves margin on the offset row while the input capacitance stays well inside its own.
+XRT is symmetric source degeneration.
+No current flows in it while the pair is balanced, and at full switching it carries half the tail current, which drops 1.7 mV across it at tt.
 
 4 Layout
 ========
@@ -104,30 +112,40 @@ The cell is 82 sites wide, 39.36 µm × 7.56 µm, or 297.6 µm².
 The lower half holds, from the left, a dummy, XMA, a dummy, the tail half XMTA and the load XRA, and the upper half is its mirror image about the VDD rail.
 Each side of the pair has an all-VSS dummy of the pair's length, so both pair devices see the same neighbours.
 The outputs, the tail and the inputs run on Metal2 buses on the P tracks and their mirrors.
+XRT lies in the NWell band beside the loads, with its body centred on the VDD rail and four Metal2 risers from each head down to the ``TAIL`` or ``TAIL_N`` bus.
+``VBN`` reaches the lower tail half from the Metal3 rail through one Via2 below the rail band.
+A GatPoly strip from the lower tail strap carries it under the VDD rail to the upper tail strap.
 
-The cell crosses the VDD rail band twice, as the table below lists.
+No metal or via of the cell enters a rail band, and ``python -m perivolt.railband rx_cml`` passes.
+The cell crosses the VDD rail twice, below the Metal1 rail, as the table lists.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 60
+   :widths: 18 24 22 36
 
    * - Net
-     - Layer
+     - Layer or device
      - Where
-   * - TAIL
-     - Metal2, 0.20 µm wide
-     - x = 27.07 µm
+     - Resistance
+   * - ``TAIL`` to ``TAIL_N``
+     - XRT, ``rppd`` 10 µm × 0.9 µm
+     - x = 17.28 µm to 27.28 µm
+     - 30.4 Ω at tt and 25 °C and 32.6 Ω at ss and 125 °C, the kit's card for the extracted device
    * - ``VBN``
-     - Metal2, 0.20 µm wide
-     - x = 29.01 µm, with one Via2 onto the rail
+     - GatPoly, 0.30 µm wide
+     - x = 28.86 µm to 29.16 µm
+     - about 97 Ω by hand, 4.14 µm between the straps at the 7 Ω/sq of the kit's ``rsil`` card, extracted as a short
 
-A block must keep TopMetal1 power stripes off the cell, because the grid's via stacks on the VDD rail would short these wires.
-The demonstrator places every template cell between stripes.
+The VDD tap leaves out its Activ and contacts over each crossing.
+The gap reaches 0.40 µm past each side of XRT's body, its SalBlock overhang and Sal.d, and 0.07 µm past each side of the GatPoly strip (Gat.d).
+On the netlist extracted with resistance, ngspice at tt and 25 °C finds 38.9 Ω from the ``TAIL`` label to the ``TAIL_N`` label, XRT with its heads, risers and buses.
+The GatPoly strip carries no DC current.
 
 5 Results
 =========
 
-The figures below come from ``signoff run signoff/perivolt.toml`` on the netlists extracted with resistance, at the corners of the specification.
+The figures below come from ``signoff sim signoff/perivolt.toml`` on the netlists extracted with resistance, at the corners of the specification.
+It runs the benches ``rx_cml_dc`` and ``rx_cml_ac`` at both corners and ``rx_cml_mc`` with ``--corner tt --samples 60``.
 The tt corner runs at 1.20 V and 25 °C, and the ss corner at 1.08 V and 125 °C with the kit's ``wcs`` resistor and capacitor sections.
 Every bench takes ``VBN`` from the extracted ``bias_ref`` on a supply of its own, with a second ``rx_cml`` on ``VBN`` as in the demonstrator.
 Each bench runs with the inputs' common mode at both ends of ``VT``, 0.87 V and 0.93 V.
@@ -146,23 +164,23 @@ The table gives each row at both corners, with the figure at ``VT`` = 0.87 V fir
      - ss, 1.08 V, 125 °C
      - Limit
    * - Differential swing (V peak to peak)
-     - 0.753, 0.757
-     - 0.602, 0.605
+     - 0.751, 0.755
+     - 0.600, 0.604
      - 0.5 to 0.9
    * - Supply current (µA)
      - 107.6, 108.6
      - 82.8, 83.9
      - at most 500
    * - Input capacitance of ``A`` at 1 GHz (fF)
-     - 16.05, 15.86
-     - 16.60, 15.69
+     - 16.11, 15.91
+     - 16.73, 15.84
      - at most 25
    * - Input capacitance of ``A_N`` at 1 GHz (fF)
-     - 16.04, 15.85
-     - 16.59, 15.68
+     - 16.10, 15.90
+     - 16.72, 15.83
      - at most 25
    * - Input offset, mean ± 3σ of 60 samples (mV)
-     - −9.87 to 9.69
+     - −12.04 to 12.12
      - tt only
      - −15 to 15
 
@@ -176,14 +194,18 @@ The same capacitance bench prints the small-signal gain and bandwidth from ``A``
      - tt, 1.20 V, 25 °C
      - ss, 1.08 V, 125 °C
    * - Differential gain at 1 MHz (dB)
-     - 4.59, 4.60
-     - 1.93, 2.00
+     - 4.53, 4.53
+     - 1.88, 1.95
    * - −3 dB bandwidth (GHz)
-     - 3.13, 3.15
-     - 2.94, 2.95
+     - 3.14, 3.15
+     - 2.95, 2.96
 
-The offset samples have σ = 3.26 mV, and the two ends of ``VT`` move each sample's offset by less than 0.02 mV.
+The offset samples have σ = 4.03 mV, and the two ends of ``VT`` move each sample's offset by less than 0.02 mV.
+Each sample's draws follow the order of the devices in the extracted netlist, and the same netlist with its ``rx_cml`` devices put in three other orders gave σ = 3.17 mV, 3.38 mV and 3.64 mV, so the draws alone move the σ of 60 samples by up to a quarter.
 The gain at ss is low because the pair carries 23% less current there while its input range stays the same, but the full 300 mV input still switches most of the tail to one side.
+
+XRT costs 0.78% of the gain at tt and 0.56% at ss against the same extracted netlist with XRT replaced by a 1 mΩ resistor, in ngspice on the capacitance bench's decks.
+Widened to 1000 µm, which keeps each sample's draws, XRT moves no sample's offset by more than 0.03 mV.
 
 6 Timing
 ========
@@ -287,15 +309,15 @@ With the tail switched fully to one side, one output sits at VDD and the other o
 The differential swing is then twice the tail current times the load.
 The tail is two copies of the ``bias_ref`` diode, so it carries twice the reference current, 109.4 µA at tt from the 54.71 µA of ``bias_ref_current`` at 25 °C.
 Each load is 3666 Ω at tt and 25 °C by the ``rppd`` card (260 Ω/sq over 14 µm by 1.012 µm, the subcircuit's and the model's width growth added, and 35 Ω·µm at each end).
-The hand figure is 2 × 109.4 µA × 3666 Ω = 0.802 V, 6.6% over the simulated swing at ``VT`` = 0.87 V.
+The hand figure is 2 × 109.4 µA × 3666 Ω = 0.802 V, 6.8% over the simulated swing at ``VT`` = 0.87 V.
 The pair does not switch fully at ±150 mV, and the tail carries less than twice the reference current, because its drain sits lower than that of the ``bias_ref`` diode.
 ``python -m perivolt.swing --iref-ua 54.71`` gives the hand figure, and ``tests/test_swing.py`` holds it within 20% of the swing bench on the extracted cells at tt.
-At ss ``python -m perivolt.swing --corner ss --iref-ua 42.78`` gives 0.702 V, 16.6% over.
+At ss ``python -m perivolt.swing --corner ss --iref-ua 42.78`` gives 0.702 V, 16.9% over.
 
 9 Faults
 ========
 
-Two planted faults in ``tests/faults/`` change the layout and the schematic together, and ``signoff run`` applies each to a copy of the project.
+Two planted faults in ``tests/faults/`` change the layout and the schematic together, and ``signoff run signoff/perivolt.toml --only faults`` applies each to a copy of the project.
 
 .. list-table::
    :header-rows: 1
@@ -309,10 +331,10 @@ Two planted faults in ``tests/faults/`` change the layout and the schematic toge
      - caught, ``Y`` stays at 1.19 V after ``A`` = 0 and ``A_N`` = 1 at tt, where the model says 0
    * - XMA narrowed by 10%
      - ``rx_cml_offset``
-     - caught, mean ± 3σ from 1.28 mV to 23.07 mV
+     - caught, mean ± 3σ from 2.17 mV to 23.25 mV
 
 10 Use in a block
-================
+=================
 
 ``VBN`` must come from ``bias_ref`` or from another mirror of the same length, because the tail's width ratio holds only at equal length.
 The next stage sees an output that swings from VDD down to about VDD − 0.38 V at tt and VDD − 0.30 V at ss.

@@ -38,6 +38,18 @@ module Perivolt
     HEAD_INSET   = 0.02
     IMPLANT_PAST = 0.61   # PCell pSD and EXTBlock past the body end
 
+    # --- TAIL link under the VDD rail (um) ----------------------------------
+
+    # Centre the body on the rail, so that each head's Via1 and Metal2 keep
+    # the rail band and the head Metal1 keeps M1.b from the rail
+    LINK_WIDTH   = 10.0   # XRT
+    LINK_LENGTH  = 0.9
+    LINK_RISERS  = 4      # Metal2 risers from each head down to its TAIL bus
+    SIDE_PAST    = 0.20   # PCell SalBlock and EXTBlock past the body sides
+    SALBLOCK_GAP = K.rule("Sal_d")
+    EXTBLOCK_GAP = K.rule("EXTB_b")
+    POLY_GAP     = K.rule("Gat_d")
+
     # --- wiring -------------------------------------------------------------
 
     INPUT_TRACK  = 5
@@ -45,8 +57,7 @@ module Perivolt
     OUTPUT_TRACK = 7
     INPUT_GATE   = 2      # the middle pair gate holds the input tab
     INPUT_PAD    = 0.30   # Metal1 area (M1.d) over the input tab, M1.b from the columns
-    VBN_GATE     = 5      # tail gate under the VBN riser
-    TAIL_DRAIN   = 2      # tail drain under the TAIL riser
+    VBN_GATE     = 5      # tail gate under the VBN riser and crossing
 
     # --- one half -----------------------------------------------------------
 
@@ -110,12 +121,10 @@ module Perivolt
       d.via1(x, input_y, vertical: false)
       pin(d, input, K.snap(x - PIN_LENGTH / 2.0), input_y)
 
-      # tail strap, held at one gate for the VBN riser
+      # tail strap, with a tab at one gate for VBN
       d.box(:gatpoly, tail_gates.first[0], NMOS_STRAP[0], tail_gates.last[1], NMOS_STRAP[1])
       vbn_x = centre(tail_gates[VBN_GATE])
       d.box(:gatpoly, vbn_x - COLUMN / 2.0, NMOS_TAB[0], vbn_x + COLUMN / 2.0, NMOS_TAB[1])
-      d.contact(vbn_x, *NMOS_CUT, across: false)
-      hold(d, vbn_x)
 
       # load from the first drain column up to the VDD rail
       load_left = K.snap(drains.first + (HEAD_NEAR + HEAD_FAR) / 2.0)
@@ -123,7 +132,7 @@ module Perivolt
       d.via1(drains.first, head_y)
       d.vertical_wire(drains.first, output_y, head_y)
 
-      { vbn_x: vbn_x, tail_x: tail_drains[TAIL_DRAIN], load_left: load_left,
+      { vbn_x: vbn_x, tail_y: tail_y, load_left: load_left,
         left: left_dummy, right: K.snap(tail_left + span(TAIL_LENGTH, TAIL_FINGERS)) }
     end
 
@@ -149,49 +158,82 @@ module Perivolt
       K.snap(bottom + LOAD_WIDTH / 2.0)
     end
 
+    # Draw the TAIL link's body across the VDD rail
+    def self.draw_link(d, left)
+      device = K.rppd(d.layout, LINK_WIDTH, LINK_LENGTH)
+      d.insert(device, RBA::DTrans.new(left, K.snap(T::VDD_RAIL_Y - LINK_LENGTH / 2.0)))
+    end
+
+    # Via1 and Metal2 risers from the link's head below the rail down to
+    # the TAIL bus. Drawn through a flip, they serve the head above.
+    def self.draw_risers(d, left, bus_y)
+      head_y = K.snap(T::VDD_RAIL_Y - LINK_LENGTH / 2.0 - (HEAD_NEAR + HEAD_FAR) / 2.0)
+      (0...LINK_RISERS).each do |i|
+        x = K.snap(left + (i + 0.5) * LINK_WIDTH / LINK_RISERS)
+        d.via1(x, head_y)
+        d.vertical_wire(x, bus_y, head_y)
+      end
+    end
+
     # --- cell ---------------------------------------------------------------
 
     def self.build
       layout = K.new_layout
       cell = layout.create_cell("rx_cml")
-      width = T.draw(layout, cell, SITES)
+      width = T.width_for_sites(SITES)
       lower = Drawing.new(layout, cell)
       upper = Drawing.new(layout, cell, RBA::DTrans.new(RBA::DTrans::M0, 0, T::CELL_HEIGHT))
 
       half = draw_half(lower, "A", "Y_N")
       draw_half(upper, "A_N", "Y")
 
-      # VBN riser joins both tail straps to the rail
+      # VBN from the rail to the lower tail strap
       x = half[:vbn_x]
-      lower.vertical_wire(x, STUB_Y, T.mirror_y(STUB_Y))
+      lower.contact(x, *NMOS_CUT, across: false)
+      hold(lower, x)
+      lower.vertical_wire(x, STUB_Y, T::VBN_Y)
       lower.via2(x, T::VBN_Y)
-      lower.crossing(x, "VBN")
 
-      # TAIL riser joins both TAIL buses
-      x = half[:tail_x]
-      tail_y = T.track_y(TAIL_TRACK)
-      lower.vertical_wire(x, tail_y, T.mirror_y(tail_y))
-      lower.crossing(x, "TAIL")
-      lower.text(:metal2_text, "TAIL", x, T::VDD_RAIL_Y)
+      # VBN on to the upper tail strap in GatPoly, through a tap gap
+      lower.box(:gatpoly, x - COLUMN / 2.0, NMOS_TAB[0], x + COLUMN / 2.0, T.mirror_y(NMOS_TAB[0]))
+      vbn_gap = [K.snap(x - COLUMN / 2.0 - POLY_GAP), K.snap(x + COLUMN / 2.0 + POLY_GAP)]
+
+      # TAIL link beside the load, its EXTBlock EXTB.b from the load's
+      load_right = K.snap(half[:load_left] + LOAD_LENGTH + IMPLANT_PAST)
+      link_left = K.snap(load_right + EXTBLOCK_GAP + SIDE_PAST)
+      link_right = K.snap(link_left + LINK_WIDTH)
+      draw_link(lower, link_left)
+      [[lower, "TAIL"], [upper, "TAIL_N"]].each do |d, net|
+        draw_risers(d, link_left, half[:tail_y])
+        d.text(:metal2_text, net, link_left, half[:tail_y])
+      end
+      link_gap = [K.snap(link_left - SIDE_PAST - SALBLOCK_GAP), K.snap(link_right + SIDE_PAST + SALBLOCK_GAP)]
+
+      # template, with the VDD tap open under both crossings
+      T.draw(layout, cell, SITES, vdd_gaps: [link_gap, vbn_gap])
 
       # implants and Activ from the sides
       left = K.snap(half[:load_left] - IMPLANT_PAST)
-      right = K.snap(half[:load_left] + LOAD_LENGTH + IMPLANT_PAST)
+      right = K.snap(link_right + SIDE_PAST)
       unless T.implant_clear?(left, right, width)
-        raise "load implant from #{left} to #{right} um closer than #{T::IMPLANT_INSIDE} um to a cell side"
+        raise "implants from #{left} to #{right} um closer than #{T::IMPLANT_INSIDE} um to a cell side"
       end
       unless half[:left] >= ACTIV_INSIDE && half[:right] <= T.snap(width - ACTIV_INSIDE)
         raise "NMOS Activ from #{half[:left]} to #{half[:right]} um comes within #{ACTIV_INSIDE} um of a cell side"
       end
-      [layout, cell, lower.crossings]
+      crossings = [["TAIL", "rppd #{LINK_WIDTH} x #{LINK_LENGTH} um", link_left, link_right],
+                   ["VBN", "GatPoly #{COLUMN} um", K.snap(x - COLUMN / 2.0), K.snap(x + COLUMN / 2.0)]]
+      [layout, cell, crossings]
     end
 
     def self.write(path)
       layout, cell, crossings = build
       layout.write(path)
-      listed = crossings.sort.map { |x, net| "#{net} at x = #{format('%.2f', x)}" }.join(", ")
+      listed = crossings.map do |net, kind, left, right|
+        "#{net} in #{kind} at x = #{format('%.2f', left)} to #{format('%.2f', right)}"
+      end
       puts "rx_cml: cell #{T.width_for_sites(SITES)} x #{T::CELL_HEIGHT} um, " \
-           "Metal2 across VDD: #{listed} -> #{path}"
+           "across VDD: #{listed.join(', ')} -> #{path}"
       cell
     end
 
