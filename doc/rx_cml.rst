@@ -205,7 +205,7 @@ Each sample's draws follow the order of the devices in the extracted netlist, an
 The gain at ss is low because the pair carries 23% less current there while its input range stays the same, but the full 300 mV input still switches most of the tail to one side.
 
 XRT costs 0.78% of the gain at tt and 0.56% at ss against the same extracted netlist with XRT replaced by a 1 mΩ resistor, in ngspice on the capacitance bench's decks.
-Widened to 1000 µm, which keeps each sample's draws, XRT moves no sample's offset by more than 0.03 mV.
+Widening XRT to 1000 µm, which keeps each sample's draws, changes each sample's offset by less than 0.03 mV.
 
 6 Timing
 ========
@@ -227,25 +227,25 @@ At 10 fF the delay changes little with input slew.
      - Rise delay ss (ps)
      - Fall delay ss (ps)
    * - 10
-     - 55.6
-     - 52.3
-     - 66.1
-     - 62.2
+     - 55.8
+     - 52.5
+     - 66.2
+     - 62.4
    * - 45
-     - 55.6
-     - 54.7
+     - 55.5
+     - 55.3
      - 65.7
-     - 65.8
+     - 66.3
    * - 140
-     - 60.6
-     - 69.1
-     - 69.8
-     - 85.5
+     - 59.7
+     - 70.1
+     - 69.2
+     - 86.5
    * - 300
-     - 62.9
-     - 73.5
-     - 67.6
-     - 93.5
+     - 61.9
+     - 74.6
+     - 66.3
+     - 94.8
 
 At 45 ps of input slew the load sets the delay and the output slew.
 
@@ -259,30 +259,30 @@ At 45 ps of input slew the load sets the delay and the output slew.
      - Rise delay ss (ps)
      - Rise slew ss (ps)
    * - 2
-     - 37.8
-     - 55.1
+     - 37.6
+     - 55.2
      - 44.3
      - 55.6
    * - 10
-     - 55.6
-     - 86.7
+     - 55.5
+     - 87.0
      - 65.7
      - 93.0
    * - 29
-     - 102.2
-     - 175.6
+     - 102.1
+     - 175.8
      - 118.7
-     - 195.4
+     - 195.6
    * - 60
      - 179.4
-     - 330.3
-     - 204.8
-     - 365.4
+     - 330.2
+     - 205.0
+     - 365.5
 
-The Liberty pin capacitance of ``A`` and ``A_N`` is 21.4 fF at tt and 20.5 fF at ss.
+The Liberty pin capacitance of ``A`` and ``A_N`` is 21.3 fF at tt and 20.5 fF at ss.
 It is the charge over the full 300 mV input swing, which includes the Miller charge as the outputs swing, and it is larger than the small-signal figure of the row at 1 GHz.
 The static supply current is the cell's leakage in the Liberty view, 108.1 µA at tt and 83.4 µA at ss.
-Against the tables of the netlist extracted without resistance, in ``lib/`` at the commit that introduced the power check, the delays moved by −0.7% to +0.9% and the slews by −3.0% to +0.7% over both corners.
+Against the tables of the cell drawn without XRT, whose ``TAIL`` crossed the rail in Metal2, the delays differ by −4.0% to +2.5% and the slews by −2.1% to +1.8% over both corners, the most at 2 fF and input slews of 200 ps and 300 ps.
 ``cells/rx_cml/rx_cml.v`` is generated from the tt library by ``perivolt/verilog.py``, and its ``specify`` delays are the entries at 45 ps and 10 fF.
 The model drives X on both outputs unless ``A`` and ``A_N`` are a complementary 0 and 1, the legal pair of the cell's entry in ``signoff/perivolt.toml``, and its ports follow the schematic's ``.subckt`` line.
 ``signoff run`` re-simulates the tables in its ``arcs`` check and the function in its ``logic`` check, through the same fixture.
@@ -300,7 +300,7 @@ Each point must hold within 10%, and ``make test`` fails otherwise.
 ``reports/power.rst`` gives the four points, with the timer's internal, switching and leakage parts beside the ngspice figure.
 
 ``arcs`` in ``signoff run`` compares each output pin's ``rise_power`` plus ``fall_power`` with its own ngspice figure, the energy from the supplies less leakage and the load's C·VDD² where the supplies charge it.
-At 2 fF on ``Y`` at tt it reads −2.881 fJ in the table and −5.755 fJ in ngspice, twice the table's figure, and the item passed.
+At 2 fF on ``Y`` at tt it reads −2.881 fJ in the table and −5.752 fJ in ngspice, twice the table's figure, and the item passed.
 
 8 Hand check
 ============
