@@ -130,7 +130,7 @@ The cell crosses the VDD rail twice, below the Metal1 rail, as the table lists.
    * - ``TAIL`` to ``TAIL_N``
      - XRT, ``rppd`` 10 µm × 0.9 µm
      - x = 17.28 µm to 27.28 µm
-     - 30.4 Ω at tt and 25 °C and 32.6 Ω at ss and 125 °C, the kit's card for the extracted device
+     - 30.4 Ω at tt and 25 °C and 32.6 Ω at ss and 125 °C, by the kit's card for the extracted device (``perivolt/resistor.py``)
    * - ``VBN``
      - GatPoly, 0.30 µm wide
      - x = 28.86 µm to 29.16 µm
@@ -138,7 +138,6 @@ The cell crosses the VDD rail twice, below the Metal1 rail, as the table lists.
 
 The VDD tap leaves out its Activ and contacts over each crossing.
 The gap reaches 0.40 µm past each side of XRT's body, its SalBlock overhang and Sal.d, and 0.07 µm past each side of the GatPoly strip (Gat.d).
-On the netlist extracted with resistance, ngspice at tt and 25 °C finds 38.9 Ω from the ``TAIL`` label to the ``TAIL_N`` label, XRT with its heads, risers and buses.
 The GatPoly strip carries no DC current.
 
 5 Results
@@ -201,11 +200,8 @@ The same capacitance bench prints the small-signal gain and bandwidth from ``A``
      - 2.95, 2.96
 
 The offset samples have σ = 4.03 mV, and the two ends of ``VT`` move each sample's offset by less than 0.02 mV.
-Each sample's draws follow the order of the devices in the extracted netlist, and the same netlist with its ``rx_cml`` devices put in three other orders gave σ = 3.17 mV, 3.38 mV and 3.64 mV, so the draws alone move the σ of 60 samples by up to a quarter.
+Each sample's draws follow the order of the devices in the extracted netlist, so a redraw that reorders them gives every sample other draws, and the σ of 60 samples moves with them.
 The gain at ss is low because the pair carries 23% less current there while its input range stays the same, but the full 300 mV input still switches most of the tail to one side.
-
-XRT costs 0.78% of the gain at tt and 0.56% at ss against the same extracted netlist with XRT replaced by a 1 mΩ resistor, in ngspice on the capacitance bench's decks.
-Widening XRT to 1000 µm, which keeps each sample's draws, changes each sample's offset by less than 0.03 mV.
 
 6 Timing
 ========
