@@ -50,6 +50,7 @@ The pins follow the template.
 
 M1 is diode-connected and sets ``VBN``.
 M2 is four times as wide as M1, shares its gate and has the source resistor R in its source.
+It is drawn in two shares, 6 fingers in the lower NMOS band and 26 in the upper, joined under the VDD rail by two short ``rppd`` links, R4 on S and R5 on PG (section 4).
 The PMOS mirror MP1 and MP2 forces equal currents in both branches, so R carries the difference of the two gate voltages.
 In the square law this gives the design equation
 
@@ -86,11 +87,11 @@ The devices are listed below as in ``cells/bias_ref/bias_ref.spice``.
      - 7.6, 8 fingers
      - 3.5
      - reference diode, drives ``VBN``
-   * - M2
+   * - M2_LOWER, M2_UPPER
      - ``sg13_lv_nmos``
-     - 30.4, 32 fingers
+     - 5.7 and 24.7, 6 and 26 fingers
      - 3.5
-     - degenerated device, K = 4
+     - degenerated device M2, K = 4, in two shares
    * - M5
      - ``sg13_lv_nmos``
      - 7.6, 8 fingers
@@ -104,13 +105,18 @@ The devices are listed below as in ``cells/bias_ref/bias_ref.spice``.
    * - R1, R2
      - ``rsil``
      - 0.5
-     - 102.4 and 100.9
+     - 103.8 and 99.5
      - two strips in series
    * - R3
      - ``rppd``
      - 1.0
      - 0.9
      - end of the chain, on VSS
+   * - R4, R5
+     - ``rppd``
+     - 1.0
+     - 0.54
+     - links from the lower share's source to S and from PG to the upper share's drain
    * - MS1
      - ``sg13_lv_pmos``
      - 0.3
@@ -125,40 +131,58 @@ The devices are listed below as in ``cells/bias_ref/bias_ref.spice``.
 4 Layout
 ========
 
-The cell is 222 sites wide, 106.56 µm × 7.56 µm, or 805.6 µm².
+The cell is 225 sites wide, 108.00 µm × 7.56 µm, or 816.5 µm².
 The NMOS devices sit in both NMOS bands with 0.95 µm fingers, their gates from 0.48 µm to 1.43 µm from the rail.
 M1 and M5 are interleaved in common centroid as two-finger units (M1 M5 M5 M1 M1 M5 M5 M1) in the lower band, with an all-VSS dummy at each end.
 Six fingers of M2 and the start-up devices MS3 and MS2 follow them, and the other 26 fingers of M2 fill the upper band beside a further dummy.
 The dummies carry Activ tabs out to 0.40 µm from the rail, so the kit's DRC and the abutment check see NMOS Activ at both band edges.
-MP1 and MP2 are interleaved as two-finger units (MP1 MP2 MP2 MP1, five times) along the lower half of the NWell band, with the ``rppd`` at its left end and MS1 at its right end.
-The two ``rsil`` strips fill the upper half.
-The width is set by M2 in the upper band, and the PMOS pair in the lower half of the NWell band needs nearly the same.
+MP1 and MP2 are interleaved as two-finger units (MP1 MP2 MP2 MP1, five times) along the lower half of the NWell band, with MS1 at its right end.
+The two ``rsil`` strips fill the upper half and turn at its left end.
+Past the end of the inner strip, R3, R4 and R5 lie side by side across the VDD rail in one gap of its tap, and the outer strip runs on above them.
+The width is set by the PMOS pair with MS1 and by the ``rsil`` strips, each with the rail crossings beside it.
 
 The wiring uses Metal1 and Metal2, and Metal3 only for ``VBN``.
-The cell crosses the VDD rail band four times, as the table below lists.
+No metal or via from Via1 up enters a rail band, so the cell sits anywhere under a block's power grid.
+Each net that joins the two halves of the cell passes under the VDD rail as the table below lists.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 60
+   :widths: 18 32 14 36
 
    * - Net
-     - Layer
-     - Where
-   * - R2
-     - Metal2, 0.20 µm wide
-     - x = 1.61 µm
-   * - ``VBN``
-     - Metal2, 0.20 µm wide
-     - x = 9.61 µm
+     - Layer or device
+     - x (µm)
+     - Resistance
+   * - R2 to VSS
+     - R3, the chain's own ``rppd``
+     - 102.85
+     - 301.3 Ω, part of R
    * - S
-     - Metal2, 0.20 µm wide
-     - x = 91.60 µm
+     - R4, ``rppd`` 1.0 µm × 0.54 µm
+     - 104.67
+     - 208.8 Ω
    * - PG
-     - Metal2, 0.20 µm wide
-     - x = 102.36 µm
+     - R5, ``rppd`` 1.0 µm × 0.54 µm
+     - 105.97
+     - 208.8 Ω
+   * - ``VBN``
+     - GatPoly, 0.30 µm wide
+     - 107.02
+     - about 160 Ω by hand, to gates only
 
-A block must keep TopMetal1 power stripes off the cell, because the grid's via stacks on the VDD rail would short these wires.
-The demonstrator places every template cell between stripes 113.4 µm apart.
+The resistances of R3, R4 and R5 are those of the extracted devices, heads included, at tt and 25 °C.
+The ``VBN`` figure is 20.7 squares of 7 Ω and one contact of 15 Ω from the upper gate strap to its via stack, and it carries no DC current, because the upper half holds only gates of ``VBN``.
+The extraction gives GatPoly no resistance, so it extracts as a short.
+
+S and PG carry current, so each crosses in a resistor drawn in layout and schematic alike.
+R4 carries the lower share's current from its source to S, which degenerates that share alone a little more than the upper one.
+R5 carries the upper share's current from PG to its drain and lowers only that drain.
+Simulated on the schematic at tt and 25 °C with each link in turn replaced by a short, R4 costs 0.38% of the current and R5 0.19%.
+Keeping S in one half would need all 32 fingers of M2 in one band, which is 124.5 µm long.
+
+The PG strap under the pair runs in GatPoly, and it carries the upper share's current from the MP2 drains out to R5.
+By hand it drops about 27 mV from the first MP2 drain to the last and 11 mV from there to R5 at tt, which no figure of this datasheet includes, because the extraction gives it no resistance.
+Past the pair the strap is 0.42 µm wide, and one of 0.13 µm, as under the pair, would more than double the second drop.
 
 5 Results
 =========
@@ -176,25 +200,25 @@ The benches run through ``perivolt/probe.py``, which puts a zero-volt source in 
      - ss
      - Limit
    * - Start-up time at −40 °C (ns)
-     - 23.49
-     - 50.35
+     - 22.90
+     - 48.87
      - at most 2000
    * - Start-up time at 125 °C (ns)
-     - 40.22
-     - 70.42
+     - 39.70
+     - 69.61
      - at most 2000
    * - Spread of ``IOUT``, σ/mean of 30 samples (%)
-     - 1.41
+     - 1.31
      - tt only
      - at most 1.67
    * - Mirror ratio, mean ± 3σ of 30 samples
-     - 0.985 to 1.016
+     - 0.986 to 1.015
      - tt only
      - 0.95 to 1.05
 
 The current row (40 µA to 60 µA) is judged at −40 °C, 25 °C and 125 °C at both corners, and the supply row (at most 150 µA) at 25 °C at tt and 125 °C at ss.
 Both are met, and their figures are the rows of those temperatures in the table of section 6.
-The current keeps 2.65 µA from the upper limit at tt and 125 °C and 2.49 µA from the lower limit at ss and 25 °C.
+The current keeps 1.95 µA from the upper limit at tt and 125 °C and 2.88 µA from the lower limit at ss and 125 °C.
 
 The start-up bench holds ``VBN``, X and the resistor nodes at 0 and the PMOS gates at VDD for the initial point and releases them at t = 0.
 It reports the first time the current in M1 reaches 36 µA.
@@ -214,48 +238,48 @@ The sweep below comes from ``signoff sim signoff/perivolt.toml bias_ref_dc --cor
      - Supply at tt (µA)
      - Supply at ss (µA)
    * - −40
-     - 54.81
-     - 42.69
-     - 112.98
-     - 87.87
+     - 56.21
+     - 43.61
+     - 115.81
+     - 89.72
    * - −20
-     - 54.43
-     - 42.36
-     - 112.06
-     - 87.09
+     - 55.73
+     - 43.21
+     - 114.69
+     - 88.80
    * - 0
-     - 54.40
-     - 42.31
-     - 111.85
-     - 86.88
+     - 55.62
+     - 43.09
+     - 114.30
+     - 88.47
    * - 25
-     - 54.71
-     - 42.49
-     - 112.31
-     - 87.15
+     - 55.84
+     - 43.20
+     - 114.59
+     - 88.58
    * - 50
-     - 55.27
-     - 42.80
-     - 113.32
-     - 87.71
+     - 56.33
+     - 43.39
+     - 115.46
+     - 88.89
    * - 75
-     - 55.98
-     - 43.03
-     - 114.66
-     - 88.10
+     - 56.96
+     - 43.43
+     - 116.64
+     - 88.92
    * - 100
-     - 56.73
-     - 43.01
-     - 116.10
-     - 88.03
+     - 57.60
+     - 43.24
+     - 117.87
+     - 88.50
    * - 125
-     - 57.35
-     - 42.78
-     - 117.33
-     - 87.56
+     - 58.05
+     - 42.88
+     - 118.73
+     - 87.78
 
-Over both corners and the whole range the current stays between 42.31 µA and 57.35 µA, a span of 1.36, inside the span of 1.5 that the current row allows.
-From −40 °C to 125 °C it rises 4.6% at tt and stays within 1.7% at ss.
+Over both corners and the whole range the current stays between 42.88 µA and 58.05 µA, a span of 1.35, inside the span of 1.5 that the current row allows.
+From −40 °C to 125 °C it rises 3.3% at tt and stays within 1.7% at ss.
 The span is set by the resistor corner more than by temperature, because the ``wcs`` sheet resistance of ``rsil`` is 14% above its typical value and the current goes nearly as 1/R².
 
 The slope comes from the balance of β₁ and R² in the design equation.
@@ -279,9 +303,9 @@ It is a score and gates nothing.
    * - Figure
      - 200 samples, seed 20261220
    * - σ/mean of ``IOUT`` (%)
-     - 1.46
+     - 1.54
    * - Mirror ratio, mean ± 3σ
-     - 0.983 to 1.018
+     - 0.982 to 1.018
 
 8 Fast corner
 =============
@@ -298,17 +322,17 @@ The specification holds no fast corner in this release.
      - 25 °C
      - 125 °C
    * - Reference current (µA)
-     - 71.23
-     - 71.44
-     - 75.61
+     - 73.43
+     - 73.25
+     - 76.99
    * - Supply current (µA)
-     - 146.82
-     - 146.64
-     - 154.56
+     - 151.25
+     - 150.28
+     - 157.35
 
-The current rises about 30% over tt, because the ``bcs`` sheet resistance of ``rsil`` is 14% below its typical value.
+The current rises about 31% over tt, because the ``bcs`` sheet resistance of ``rsil`` is 14% below its typical value.
 The ``rppd`` loads of ``rx_cml`` fall only 10% there, so the buffer's swing rises with it.
-``signoff sim signoff/perivolt_ff.toml rx_cml_dc --corner ff`` gives a swing of 0.909 V and 0.914 V at −40 °C, with ``VT`` at 0.87 V and 0.93 V, above the 0.9 V that the swing row holds at tt and ss.
+``signoff sim signoff/perivolt_ff.toml rx_cml_dc --corner ff`` gives a swing of 0.933 V and 0.938 V at −40 °C, with ``VT`` at 0.87 V and 0.93 V, above the 0.9 V that the swing row holds at tt and ss.
 
 9 Hand calculation
 ==================
@@ -342,8 +366,9 @@ It takes β₁ and η from two operating points each of a diode of M1's size in 
      - 56.04
      - 60.64
 
-The hand figure is 1.6%, 2.4% and 5.7% over the simulated current of section 5 at the three temperatures.
-At ss it gives 45.28 µA, 45.20 µA and 48.58 µA, 6.1% to 13.6% over.
+The hand figure is 0.9% under, 0.4% over and 4.5% over the simulated current of section 6 at the three temperatures.
+At ss it gives 45.28 µA, 45.20 µA and 48.58 µA, 3.8% to 13.3% over.
+It takes M2's two shares as one device and the links R4 and R5 as wires.
 ``tests/test_reference.py`` holds the hand figure within 20% of the extracted cell at tt and all three temperatures, with the simulated figure taken through the bench's own probe.
 ``tests/test_swing.py`` holds the resistance of one strip of each card within 0.1% of ngspice.
 
@@ -361,10 +386,10 @@ Two planted faults in ``tests/faults/`` change the layout and the schematic toge
      - Result
    * - Start-up device MS3 removed
      - ``bias_ref_startup``
-     - caught, no start within the 2.2 µs run at −40 °C at tt and ss, while leakage starts it in 560 ns at tt and 1365 ns at ss at 125 °C
+     - caught, no start within the 2.2 µs run at −40 °C at tt and ss, while leakage starts it in 562 ns at tt and 1370 ns at ss at 125 °C
    * - M5 narrowed by 10%
      - ``bias_ref_ratio``
-     - caught, mean ± 3σ of the ratio from 0.884 to 0.918
+     - caught, mean ± 3σ of the ratio from 0.876 to 0.921
 
 11 Use in a block
 =================
@@ -382,20 +407,20 @@ The bench ``bias_ref_dc`` prints these figures beside its rows, in the same ``si
      - tt
      - ss
    * - ``VBN`` (V)
-     - 0.608
+     - 0.612
      - 0.647
    * - PG (V)
-     - 0.510
+     - 0.506
      - 0.388
    * - ``IOUT`` current at 0.3 V (µA)
-     - 51.29
-     - 38.25
+     - 52.28
+     - 38.33
    * - ``IOUT`` current at 0.61 V (µA)
-     - 54.73
-     - 42.61
+     - 55.84
+     - 42.71
    * - ``IOUT`` current at 0.9 V (µA)
-     - 56.39
-     - 43.80
+     - 57.51
+     - 43.90
 
-From 0.3 V to 0.9 V the output current changes by 5.1 µA at tt.
+From 0.3 V to 0.9 V the output current changes by 5.2 µA at tt.
 A receiver tail that sits well below the ``VBN`` voltage carries correspondingly less than its width ratio.

@@ -93,19 +93,21 @@ def read_core(path: Path = SCHEMATIC) -> Core:
     devices = instances(text)
     mos = [index for index, (nodes, model, _) in enumerate(devices) if model == NMOS and len(nodes) == 4]
     diodes = [index for index in mos if devices[index][0][:3] == [DIODE_NET, DIODE_NET, GROUND]]
-    pairs = [index for index in mos if devices[index][0][1] == DIODE_NET and devices[index][0][2] != GROUND]
-    if len(diodes) != 1 or len(pairs) != 1:
-        raise SimulationError(f"{path}: expected one {DIODE_NET} diode and one degenerated device, "
-                              f"found {len(diodes)} and {len(pairs)}")
-    (_, _, diode), (pair_nodes, _, pair) = devices[diodes[0]], devices[pairs[0]]
-    if not {"w", "l"} <= diode.keys() & pair.keys():
-        raise SimulationError(f"{path}: the diode or the degenerated device lacks w or l")
-    if not math.isclose(diode["l"], pair["l"], rel_tol=1e-6):
-        raise SimulationError(f"{path}: the diode and the degenerated device differ in length")
+    shares = [index for index in mos if devices[index][0][1] == DIODE_NET and devices[index][0][2] != GROUND]
+    if len(diodes) != 1 or not shares:
+        raise SimulationError(f"{path}: expected one {DIODE_NET} diode and a degenerated device, "
+                              f"found {len(diodes)} and {len(shares)}")
+    diode = devices[diodes[0]][2]
+    for index in shares:
+        share = devices[index][2]
+        if not {"w", "l"} <= diode.keys() & share.keys():
+            raise SimulationError(f"{path}: the diode or the degenerated device lacks w or l")
+        if not math.isclose(diode["l"], share["l"], rel_tol=1e-6):
+            raise SimulationError(f"{path}: the diode and the degenerated device differ in length")
+    start, links = chain_start(path, devices, shares)
 
     # Walk the chain from the degenerated source to ground, one device at each node
-    start = pair_nodes[2]
-    node, used, chain = start, {pairs[0]}, []
+    node, used, chain = start, set(shares) | set(links), []
     while node != GROUND:
         touching = [index for index, (nodes, _, _) in enumerate(devices) if index not in used and node in nodes]
         if not touching:
@@ -121,7 +123,31 @@ def read_core(path: Path = SCHEMATIC) -> Core:
     for model in {piece.model for piece in chain}:
         if len({round(piece.width, 12) for piece in chain if piece.model == model}) != 1:
             raise SimulationError(f"{path}: the {model} strips differ in width")
-    return Core(diode["w"], diode["l"], int(diode.get("ng", 1)), pair["w"] / diode["w"], tuple(chain))
+    width = sum(devices[index][2]["w"] for index in shares)
+    return Core(diode["w"], diode["l"], int(diode.get("ng", 1)), width / diode["w"], tuple(chain))
+
+
+# A degenerated device drawn in shares has its sources joined by links, two
+# terminal devices between share sources, which the hand figure takes for
+# wires. The chain starts at the one source that leads on.
+def chain_start(path: Path, devices, shares: list[int]) -> tuple[str, list[int]]:
+    sources = {devices[index][0][2] for index in shares}
+    links = [index for index, (nodes, _, _) in enumerate(devices)
+             if index not in shares and len(nodes) == 3 and nodes[0] != nodes[1] and set(nodes[:2]) <= sources]
+    reached, edges = {min(sources)}, [devices[index][0][:2] for index in links]
+    while True:
+        more = {node for pair in edges if reached & set(pair) for node in pair} - reached
+        if not more:
+            break
+        reached |= more
+    if reached != sources:
+        raise SimulationError(f"{path}: no link joins the degenerated sources {', '.join(sorted(sources - reached))}")
+    used = set(shares) | set(links)
+    starts = [node for node in sorted(sources)
+              if any(index not in used and node in nodes for index, (nodes, _, _) in enumerate(devices))]
+    if len(starts) != 1:
+        raise SimulationError(f"{path}: the chain starts at {len(starts)} degenerated sources, not one")
+    return starts[0], links
 
 
 def read_strip(path: Path, nodes: list[str], model: str, params: dict[str, float], node: str) -> Strip:

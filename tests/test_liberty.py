@@ -821,7 +821,7 @@ def test_bias_ref_leaks_its_supply_current(root, tmp_path, rows):
     view = liberty.characterise_plain(rows, "tt", "bias_ref", netlist,
                                       outline(tmp_path / "bias_ref.gds", "bias_ref"), tmp_path / "runs")
     assert view.capacitance == {}
-    assert view.leakage == pytest.approx(1.2 * 112.31e-6 * 1e9, rel=0.01)
+    assert view.leakage == pytest.approx(1.2 * 114.59e-6 * 1e9, rel=0.01)
 
 
 # --- end to end -------------------------------------------------------------

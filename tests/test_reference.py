@@ -39,7 +39,21 @@ def test_core_reads_each_model_of_the_chain(cases, name, parts):
         assert list(part.lengths) == pytest.approx(lengths)
 
 
+# Links between share sources are wires to the hand figure, in either order
+@pytest.mark.parametrize("name", ["reference_shares.spice", "reference_shares_swapped.spice"])
+def test_core_reads_a_degenerated_device_in_linked_shares(cases, name):
+    core = reference.read_core(cases / name)
+    assert core.ratio == pytest.approx(4.0)
+    assert core.width == pytest.approx(7.6e-6)
+    assert [part.model for part in core.parts] == ["rsil", "rppd"]
+    assert sum(core.parts[0].lengths) == pytest.approx(203.3e-6, rel=1e-4)
+    assert core.parts[1].lengths == pytest.approx((0.9e-6,))
+
+
 @pytest.mark.parametrize("name", [
+    "reference_shares_unlinked.spice",
+    "reference_shares_two_chains.spice",
+    "reference_shares_lengths.spice",
     "reference_no_diode.spice",
     "reference_open_chain.spice",
     "reference_mixed_widths.spice",

@@ -16,7 +16,7 @@ module Perivolt
     include Perivolt::Rows
     extend Perivolt::Rows
 
-    SITES = 222
+    SITES = 225
 
     # --- devices (um) -------------------------------------------------------
 
@@ -37,7 +37,7 @@ module Perivolt
 
     ARRAY_LEFT = 1.70     # lower band, its tabs then clear of the PG tabs
     UPPER_LEFT = 4.75     # upper band, its dummy 0.36 inside the left side
-    PAIR_LEFT  = 3.20     # MP1 and MP2, pSD 0.41 clear of the rppd's EXTBlock
+    PAIR_LEFT  = 1.19     # MP1 and MP2, their PG tabs clear of the NMOS tabs
     PAIR_Y     = 2.30
     PULL_Y     = 3.00     # above the X and PG wiring
 
@@ -53,42 +53,64 @@ module Perivolt
     # --- rsil strips (um) ---------------------------------------------------
 
     STRIP_WIDTH  = 0.50
-    STRIP_START  = 1.00   # EXTBlock 0.53 past the body end, IMPLANT_INSIDE inside
     HEAD_NEAR    = 0.07   # PCell head Metal1 past the body end
     HEAD_FAR     = 0.33
     HEAD_INSET   = 0.02
+    HEAD_POLY    = 0.35   # PCell head GatPoly past the body end
     EXTB_PAST    = 0.53
     PSD_PAST     = K.rule("pSD_c")   # PCell pSD past the PMOS Activ ends
+    STRIP_SIDE   = 0.18   # PCell EXTBlock past the strip side
     EXTB_PSD     = K.rule("EXTB_c")
+    EXTB_SPACE   = K.rule("EXTB_b")
 
     # Cut the inner strip into the kit deck's nBuLay band (NWell less
     # 1.495 um, grown 0.495 um: y = 2.74 to 4.82, 0.76 um in from the
-    # sides) from its edge and stop it 1.05 um short of its ends, because
-    # RES removes nBuLay and a strip inside the band leaves NBL.a and NBL.b
-    # slivers. The outer strip lies wholly outside the band.
-    TOOTH_START  = 1.81
+    # sides) from its edge and stop it at least 1.05 um short of its ends,
+    # because RES removes nBuLay and a strip inside the band leaves NBL.a
+    # and NBL.b slivers. The outer strip lies wholly outside the band.
+    NBL_INSET    = 0.76
+    NBL_TOOTH    = 1.05
 
-    # XR1 and XR2 of the schematic, in chain order
+    # XR1 and XR2 of the schematic, in chain order, turning at the left end.
+    # The outer strip starts past the upper dummy's gate tab and runs on
+    # over the rppd group at the right end, its EXTBlock EXTB.b clear of
+    # the group's.
     STRIPS = [
-      # bottom  start        length
-      [5.04,    STRIP_START, 102.40],
-      [4.36,    TOOTH_START, 100.90],
+      # bottom  start  length
+      [5.15,    1.53,  103.80],
+      [4.36,    1.81,  99.50],
     ].freeze
     TURN_WIDTH   = 0.24
+    S_RUN        = [4.70, 4.90].freeze   # Metal1 from the outer head to XR4
 
-    # --- rppd (um) ----------------------------------------------------------
+    # --- rppd across the VDD rail (um) ---------------------------------------
 
-    # XR3 ends the chain in the lower half of the NWell, its body where
-    # rx_cml has its loads. The PCell draws no RES, so nBuLay keeps its
-    # shape over the body.
-    RPPD_WIDTH   = 1.00
-    RPPD_LENGTH  = 0.90
-    RPPD_START   = 1.10   # pSD and EXTBlock 0.61 past the body end, IMPLANT_INSIDE inside
-    RPPD_TOP     = 3.23
+    # XR3 ends the chain, R2 above the rail and VSS below, and XR4 and XR5
+    # take S and PG across, side by side past the inner strip. Each body
+    # lies along y under the rail, in one gap of the VDD tap. The PCell
+    # draws no RES, so nBuLay keeps its shape over the bodies. Keep the
+    # EXTBlock of the group apart from the strips', because the kit deck
+    # takes every contact under an EXTBlock that covers an rppd for an
+    # rppd contact (Rppd.c).
+    RPPD_SIDE    = 0.20   # PCell EXTBlock and SalBlock past the body side
+    RPPD_PAST    = 0.61   # PCell pSD and EXTBlock past the body end
     RPPD_NEAR    = 0.13   # PCell head Metal1 past the body end
     RPPD_FAR     = 0.43
     RPPD_INSET   = 0.02
-    RPPD_PAST    = 0.61
+    SAL_CLEAR    = K.rule("Sal_d")   # SalBlock to the tap's Activ and to poly
+    METAL1_RAIL  = K.rule("M1_b")    # head Metal1 to the rail, heads under M1.e's 1 um run
+
+    # End every body so that its upper head lies METAL1_RAIL above the
+    # rail's Metal1, and each link's lower head as far below it
+    BODY_TOP     = T.snap(T::VDD_RAIL_Y + T::RAIL_WIDTH / 2.0 + METAL1_RAIL - RPPD_NEAR)
+    RPPD_WIDTH   = 1.00
+    RPPD_LENGTH  = 0.90
+    LINK_WIDTH   = 1.00
+    LINK_LENGTH  = T.snap(BODY_TOP - (T::VDD_RAIL_Y - T::RAIL_WIDTH / 2.0 - METAL1_RAIL + RPPD_NEAR))
+    LINK_APART   = 0.30   # pSD, EXTBlock and SalBlock of the links overlap
+    CHAIN_APART  = T.snap(K.rule("Sal_b") + 2 * RPPD_SIDE)   # XR3 reaches lower than XR4
+    LINK_VIA     = 0.63   # Via1 on each link head, from the rail centre
+    VSS_RISER    = 0.36
 
     # --- wiring (um) --------------------------------------------------------
 
@@ -96,16 +118,12 @@ module Perivolt
     S_LOWER_Y    = 1.25
     S_UPPER_Y    = 6.31
     PG_UPPER_Y   = 6.72
-    VBN_UPPER_Y  = 5.745
-    S_JOG_Y      = 5.75
     M2_GATE      = 3      # lower M2 gate that holds its VBN strap
     PAD_LENGTH   = 0.50   # Metal2 area (M2.d) on a lone Via1 and Via2
     PAD_WIDE     = 0.44   # Metal1 area (M1.d) on a lone contact and Via1
     METAL2_SPACE = K.rule("Mn_b")
     METAL1_SPACE = K.rule("M1_b")
-    PG_PAST      = 0.34   # PG via beyond the MS2 Activ
     START_CLEAR  = 0.60   # MS2 Activ past the pair's Activ
-    PG_APART     = METAL2_SPACE   # PG riser beyond the upper S bus
 
     # --- lower band: dummies, M1 and M5, M2, MS3, MS2 -----------------------
 
@@ -184,12 +202,11 @@ module Perivolt
       d.box(:metal2_pin, pin[0], iout_y - WIRE / 2.0, pin[1], iout_y + WIRE / 2.0)
       d.text(:metal2_text, "IOUT", (pin[0] + pin[1]) / 2.0, iout_y)
 
-      # VBN from the first M1 drain to the rail and across the VDD rail
+      # VBN from the first M1 drain to the rail
       vbn_x = drains["M1"].first
       hold(d, vbn_x)
       d.via2(vbn_x, T::VBN_Y)
-      d.vertical_wire(vbn_x, STUB_Y, VBN_UPPER_Y)
-      d.crossing(vbn_x, "VBN")
+      d.vertical_wire(vbn_x, STUB_Y, T::VBN_Y)
 
       # the M2 strap from the rail through a tab in one of its gates
       x = centre(m2_gates[M2_GATE])
@@ -203,13 +220,9 @@ module Perivolt
       tabs << x
       stubs = [x]
 
-      # S bus over the lower M2 share and up across the VDD rail
+      # S bus over the lower M2 share, on to the S link
       s.each { |x| d.via1(x, S_LOWER_Y, vertical: false) }
       d.horizontal_wire(s.min - reach, s.max + reach, S_LOWER_Y)
-      d.vertical_wire(s.max, S_LOWER_Y, S_UPPER_Y)
-      d.crossing(s.max, "S")
-      d.text(:metal2_text, "S", s.max, T::VDD_RAIL_Y)
-      stubs << s.max
 
       # MS3: source VBN through a tab clear of its gate and a poly link to
       # the MS2 gate, which takes VBN from the rail past the pair
@@ -239,14 +252,14 @@ module Perivolt
       tabs << ms3_tab
 
       {
-        pg_risers: pg, ms2_drain: ms2.first,
-        right: right, vbn_x: vbn_x, tabs: tabs, stubs: stubs,
+        pg_risers: pg, ms2_drain: ms2.first, s_right: s.max,
+        right: right, tabs: tabs, stubs: stubs,
       }
     end
 
     # --- NWell, lower half: MP1 and MP2, MS1, PG strap ----------------------
 
-    def self.draw_pair(d, lower, upper)
+    def self.draw_pair(d, lower, links)
       layout = d.layout
       fingers = 2 * PAIR_UNITS.size
       cols = columns(PAIR_LEFT, PAIR_LENGTH, fingers)
@@ -285,15 +298,20 @@ module Perivolt
       unless T.implant_clear?(T.snap(PAIR_LEFT - PSD_PAST), implant_right, T.width_for_sites(SITES))
         raise "pSD of MP1, MP2 or MS1 closer than #{T::IMPLANT_INSIDE} um to a cell side"
       end
+      apart = T.snap(links[:left] - implant_right)
+      raise "MS1 pSD #{apart} um from the rppd group's EXTBlock, under #{EXTB_PSD} um" if apart < EXTB_PSD
 
-      # PG strap under the pair, out to the PG via beyond MS1's gate
-      pg_x = K.snap([lower[:right] + PG_PAST, upper[:s_bus_right] + WIRE / 2.0 + PG_APART].max)
-      raise "PG riser at #{pg_x} um lands past the upper PG bus" if pg_x + WIRE / 2.0 > upper[:pg_bus_right]
+      # PG strap under the pair, out to the PG link. Widen it past the pair
+      # up to Gat.b under MS1's tab, because the upper share's current runs
+      # in it and the extraction gives GatPoly no resistance.
+      pg_x = links[:pg_x]
       d.box(:gatpoly, pair_gates.first[0], PMOS_STRAP[0], pg_x + COLUMN / 2.0, PMOS_STRAP[1])
+      d.box(:gatpoly, K.snap(cols.last + COLUMN / 2.0 + POLY_ACTIV), PMOS_STRAP[0],
+            pg_x + COLUMN / 2.0, K.snap(PULL_CUT[0] - TAB_ENCLOSE - POLY_SPACE))
 
       # PG cuts: MP2 drains from above, M2 and MS3 drains from below
       cuts = drains["MP2"].map { |x| [x, :above] } + lower[:pg_risers].map { |x| [x, :below] }
-      cuts = (cuts << [pg_x, :via]).sort_by(&:first)
+      cuts = (cuts << [pg_x, :link]).sort_by(&:first)
       groups = []
       cuts.each do |x, kind|
         if groups.any? && x - groups.last.last.first < TAB_GROUP
@@ -323,14 +341,9 @@ module Perivolt
           case kind
           when :above then d.column_metal(gx, PMOS_CUT[1], PAIR_Y)
           when :below then d.column_metal(gx, T::NMOS_BAND_FAR, PMOS_CUT[0])
-          when :via
-            y = K.snap((PMOS_CUT[0] + PMOS_CUT[1]) / 2.0)
-            d.via1(gx, y, vertical: false)
-            pad = VIA / 2.0 + VIA_SIDE
-            d.box(:metal1, gx - PAD_WIDE / 2.0, y - pad, gx + PAD_WIDE / 2.0, y + pad)
-            d.vertical_wire(gx, y, PG_UPPER_Y)
-            d.crossing(gx, "PG")
-            d.text(:metal2_text, "PG", gx, T::VDD_RAIL_Y)
+          when :link
+            d.column_metal(gx, PMOS_CUT[1], links[:head_below])
+            d.text(:metal1_text, "PG", gx, K.snap((PMOS_CUT[1] + links[:head_below]) / 2.0))
           end
         end
       end
@@ -347,7 +360,7 @@ module Perivolt
       clear = K.snap([lower[:right] + ACTIV_GAP, pull.first + COLUMN_METAL + METAL1_SPACE].max + COLUMN / 2.0)
       tie = [centre(pull_gate), clear].max
       raise "MS1 gate tie at #{tie} um leaves the MS1 gate" if tie + COLUMN / 2.0 > pull_gate[1]
-      raise "MS1 gate tie at #{tie} um is within #{PG_APART} um of the PG riser" if pg_x - tie < PAD_WIDE + PG_APART
+      raise "MS1 gate tie at #{tie} um is within #{METAL1_SPACE} um of the PG riser" if pg_x - tie < COLUMN_METAL + METAL1_SPACE
       d.box(:gatpoly, tie - COLUMN / 2.0, PULL_CUT[0] - TAB_ENCLOSE,
             tie + COLUMN / 2.0, PULL_CUT[1] + TAB_ENCLOSE)
       d.contact(tie, *PULL_CUT, across: false)
@@ -356,7 +369,7 @@ module Perivolt
 
     # --- upper band: a dummy and the rest of M2 -----------------------------
 
-    def self.draw_upper_band(d)
+    def self.draw_upper_band(d, links)
       fingers = M2_FINGERS - M2_LOWER
       band = K.snap(T::CELL_HEIGHT - T::NMOS_GATE_NEAR)
       device = K.nmos(d.layout, fingers * NMOS_FINGER, MIRROR_LENGTH, fingers)
@@ -372,40 +385,111 @@ module Perivolt
       d.horizontal_wire(s.min - reach_pad, s.max + reach_pad, S_UPPER_Y)
       d.horizontal_wire(pg.min - reach_pad, pg.max + reach_pad, PG_UPPER_Y)
 
-      # VBN strap
+      # VBN strap, out to the VBN poly past the links
       strap = [T.mirror_y(NMOS_STRAP[1]), T.mirror_y(NMOS_STRAP[0])]
-      d.box(:gatpoly, upper_gates.first[0], strap[0], upper_gates.last[1], strap[1])
+      d.box(:gatpoly, upper_gates.first[0], strap[0], links[:vbn_x] + COLUMN / 2.0, strap[1])
 
-      # dummy left of M2, every terminal on VSS, its columns out to the band edge
+      # dummy left of M2, every terminal on VSS, its columns out to the band
+      # edge and its gate tab at the left end, clear of the outer strip's head
       dummy_left = K.snap(UPPER_LEFT - ACTIV_GAP - span(MIRROR_LENGTH, 1))
       d.place(K.nmos(d.layout, NMOS_FINGER, MIRROR_LENGTH, 1), dummy_left, band, true)
       ends = columns(dummy_left, MIRROR_LENGTH, 1)
       tab = [T.mirror_y(NMOS_TAB[1]), T.mirror_y(NMOS_TAB[0])]
       cut = [T.mirror_y(NMOS_CUT[1]), T.mirror_y(NMOS_CUT[0])]
       activ = K.snap(T::CELL_HEIGHT - T::NMOS_BAND_FAR)
-      tie_gate(d, centre(gates(dummy_left, MIRROR_LENGTH, 1).first), ends.first, tab, cut, activ)
+      tie = K.snap(gates(dummy_left, MIRROR_LENGTH, 1).first[0] + COLUMN / 2.0)
+      tie_gate(d, tie, ends.first, tab, cut, activ)
       ends.each { |x| d.column_metal(x, band, T::CELL_HEIGHT - T::RAIL_WIDTH / 2.0) }
       edge = K.snap(T::CELL_HEIGHT - T::NMOS_BAND_NEAR)
       activ_tab(d, ends.first, band, edge, open_left: true)
       activ_tab(d, ends.last, band, edge, open_right: true)
 
-      { s: s, s_bus_right: K.snap(s.max + reach_pad), pg_bus_right: K.snap(pg.max + reach_pad),
+      { s: s, pg: pg, tab_right: K.snap(tie + COLUMN / 2.0),
         left: dummy_left, right: K.snap(UPPER_LEFT + span(MIRROR_LENGTH, fingers)) }
     end
 
-    # Hold the upper strap through one tab in the gate under the VBN wire
-    def self.hold_upper_strap(d, x)
-      tab = [T.mirror_y(NMOS_TAB[1]), T.mirror_y(NMOS_TAB[0])]
-      cut = [T.mirror_y(NMOS_CUT[1]), T.mirror_y(NMOS_CUT[0])]
-      fingers = M2_FINGERS - M2_LOWER
-      upper_gates = gates(UPPER_LEFT, MIRROR_LENGTH, fingers)
-      inside = upper_gates.any? { |g0, g1| x - POLY_SPACE >= g0 && x + POLY_SPACE <= g1 }
-      raise "VBN wire at #{x} um is not over the middle of an upper gate" unless inside
-      d.box(:gatpoly, x - COLUMN / 2.0, tab[0], x + COLUMN / 2.0, tab[1])
-      d.box(:cont, x - CONTACT / 2.0, cut[0], x + CONTACT / 2.0, cut[1])
-      pad = (VIA + 2 * VIA_SIDE) / 2.0
-      d.box(:metal1, x - pad, VBN_UPPER_Y - VIA / 2.0 - VIA_CAP, x + pad, cut[1] + CONTACT_CAP)
-      d.via1(x, VBN_UPPER_Y)
+    # --- rail crossings -----------------------------------------------------
+
+    # Put XR3, XR4 and XR5 EXTB.b past the inner strip's end and the VBN
+    # poly past them, and cut the VDD tap around the group
+    def self.plan(width)
+      _, start, length = STRIPS.last
+      left = K.snap(start + length + EXTB_PAST + EXTB_SPACE)
+      chain = K.snap(left + RPPD_SIDE)
+      s_left = K.snap(chain + RPPD_WIDTH + CHAIN_APART)
+      pg_left = K.snap(s_left + LINK_WIDTH + LINK_APART)
+      vbn_x = K.snap(pg_left + LINK_WIDTH + RPPD_SIDE + SAL_CLEAR + COLUMN / 2.0)
+      gap = [K.snap(left - SAL_CLEAR), K.snap(vbn_x + COLUMN / 2.0 + POLY_ACTIV)]
+
+      # Keep the tap's last contact, because Activ with no contact is a net
+      # of its own and fails NBL.e
+      last = T.snap(width - T::SITE_WIDTH + T::TAP_CONTACT_X - K.rule("Cnt_c"))
+      raise "VDD tap gap ends at #{gap[1]} um, past #{last} um, where the tap's last contact needs Activ" if gap[1] > last
+      {
+        left: left, chain_left: chain, s_left: s_left, pg_left: pg_left,
+        s_x: K.snap(s_left + LINK_WIDTH / 2.0), pg_x: K.snap(pg_left + LINK_WIDTH / 2.0), vbn_x: vbn_x,
+        head_below: K.snap(BODY_TOP - LINK_LENGTH - RPPD_NEAR), gaps: [gap],
+      }
+    end
+
+    # Place an rppd along y, its body ending at BODY_TOP; return the head
+    # Metal1 above and below the rail
+    def self.rppd(d, left, width, length)
+      bottom = K.snap(BODY_TOP - length)
+      d.cell.insert(RBA::DCellInstArray.new(K.rppd(d.layout, width, length), RBA::DTrans.new(left, bottom)))
+      inside = [K.snap(left + RPPD_INSET), K.snap(left + width - RPPD_INSET)]
+      {
+        above: [inside[0], K.snap(BODY_TOP + RPPD_NEAR), inside[1], K.snap(BODY_TOP + RPPD_FAR)],
+        below: [inside[0], K.snap(bottom - RPPD_FAR), inside[1], K.snap(bottom - RPPD_NEAR)],
+      }
+    end
+
+    # Draw XR3, XR4 and XR5 across the rail, VSS, S and PG onto their
+    # heads, and VBN down from the upper strap in GatPoly
+    def self.draw_links(d, lower, upper, links)
+      chain = rppd(d, links[:chain_left], RPPD_WIDTH, RPPD_LENGTH)
+      s = rppd(d, links[:s_left], LINK_WIDTH, LINK_LENGTH)
+      rppd(d, links[:pg_left], LINK_WIDTH, LINK_LENGTH)
+      below = K.snap(T::VDD_RAIL_Y - LINK_VIA)
+      above = K.snap(T::VDD_RAIL_Y + LINK_VIA)
+      [below, above].each do |y|
+        half = [WIRE, VIA].max / 2.0
+        next if %w[Metal2 Via1].all? { |layer| T.rail_band_clear?(layer, y - half, y + half) }
+        raise "link via at y = #{y} um lies in the VDD rail band"
+      end
+
+      # VSS riser from XR3's lower head
+      far = chain[:below]
+      d.box(:metal1, far[0], T::RAIL_WIDTH / 2.0, K.snap(far[0] + VSS_RISER), far[3])
+
+      # S from the lower M2 share up through XR4 to the upper S bus
+      x = links[:s_x]
+      d.horizontal_wire(lower[:s_right], x + WIRE / 2.0, S_LOWER_Y)
+      d.vertical_wire(x, S_LOWER_Y, below)
+      d.via1(x, below, vertical: false)
+      d.via1(x, above, vertical: false)
+      d.vertical_wire(x, above, S_UPPER_Y)
+      d.horizontal_wire(upper[:s].max, x + WIRE / 2.0, S_UPPER_Y)
+      d.text(:metal2_text, "S", x, S_UPPER_Y)
+
+      # PG_UPPER from the upper PG bus down to XR5
+      x = links[:pg_x]
+      d.via1(x, above, vertical: false)
+      d.vertical_wire(x, above, PG_UPPER_Y)
+      d.horizontal_wire(*[upper[:pg].max, K.snap(x + WIRE / 2.0)].minmax, PG_UPPER_Y)
+
+      # VBN poly onto a via stack on the rail
+      x = links[:vbn_x]
+      d.box(:gatpoly, x - COLUMN / 2.0, T::VBN_Y - CONTACT / 2.0 - TAB_ENCLOSE,
+            x + COLUMN / 2.0, T.mirror_y(NMOS_STRAP[0]))
+      d.box(:cont, x - CONTACT / 2.0, T::VBN_Y - CONTACT / 2.0, x + CONTACT / 2.0, T::VBN_Y + CONTACT / 2.0)
+      side = VIA / 2.0 + VIA_SIDE
+      d.box(:metal1, x - side, T::VBN_Y - PAD_WIDE / 2.0, x + side, T::VBN_Y + PAD_WIDE / 2.0)
+      d.via1(x, T::VBN_Y)
+      d.via2(x, T::VBN_Y)
+      d.box(:metal2, x - reach_pad, T::VBN_Y - PAD_LENGTH / 2.0, x + reach_pad, T::VBN_Y + PAD_LENGTH / 2.0)
+
+      { r2: chain[:above], s: s[:above] }
     end
 
     # --- rsil strips --------------------------------------------------------
@@ -428,10 +512,10 @@ module Perivolt
       [K.snap(x - half), K.snap(bottom + HEAD_INSET), K.snap(x + half), K.snap(bottom + STRIP_WIDTH - HEAD_INSET)]
     end
 
-    # Chain S, the outer strip, the inner strip, the rppd and VSS: the
-    # strips turn at the right end, R2 crosses the VDD rail at the left end
-    # down to the rppd, and the rppd's far head ends on a VSS riser
-    def self.draw_strips(d, width, s_left)
+    # Chain S, the outer strip, the inner strip, XR3 and VSS: the strips
+    # turn at the left end, the outer strip's right head meets XR4's upper
+    # head, and the inner strip's meets XR3's
+    def self.draw_strips(d, width, upper, links, ends)
       STRIPS.each do |bottom, start, length|
         unless T.implant_clear?(T.snap(start - EXTB_PAST), T.snap(start + length + EXTB_PAST), width)
           raise "strip EXTBlock at y = #{bottom} um closer than #{T::IMPLANT_INSIDE} um to a cell side"
@@ -439,61 +523,41 @@ module Perivolt
         strip(d, bottom, start, length)
       end
       (first, first_y), (second, second_y) = STRIPS.map { |bottom, start, length| [heads(bottom, start, length), bottom] }
+      check_strips(width, upper, links)
 
-      # R1 turn, from the inner head up and over the outer strip's end
-      outer = head_box(first[:right][0], first_y)
-      inner = head_box(second[:right][0], second_y)
+      # R1 turn, from the inner head up to the outer one
+      outer = head_box(first[:left][0], first_y)
+      inner = head_box(second[:left][0], second_y)
       bridge = K.snap(outer[1] + TURN_WIDTH)
       d.box(:metal1, inner[0], inner[1], inner[2], bridge)
-      d.box(:metal1, inner[0], outer[1], outer[2], bridge)
+      d.box(:metal1, [inner[0], outer[0]].min, outer[1], [inner[2], outer[2]].max, bridge)
 
-      # S onto the outer strip from the upper S bus
-      x, y = first[:left]
-      d.via1(x, y)
-      d.vertical_wire(x, y, S_JOG_Y)
-      d.horizontal_wire(x - WIRE / 2.0, s_left + WIRE / 2.0, S_JOG_Y)
-      d.vertical_wire(s_left, S_JOG_Y, S_UPPER_Y)
+      # R2 from the inner strip's right head onto XR3's upper head
+      inner = head_box(second[:right][0], second_y)
+      d.box(:metal1, inner[0], inner[1], ends[:r2][2], inner[3])
 
-      # rppd below the VDD rail
-      rppd = draw_rppd(d, width)
-
-      # R2 across the VDD rail to the rppd's near head
-      x, y = second[:left]
-      near_x, near_y = rppd[:near]
-      d.via1(x, y)
-      d.vertical_wire(x, near_y, y)
-      d.horizontal_wire(x - WIRE / 2.0, near_x + WIRE / 2.0, near_y)
-      d.via1(near_x, near_y)
-      d.crossing(x, "R2")
-
-      # VSS riser from the far head
-      far = rppd[:far_box]
-      d.box(:metal1, far[0], T::RAIL_WIDTH / 2.0, far[2], far[1])
-
-      psd = T.snap(PAIR_LEFT - PSD_PAST)
-      raise "rppd EXTBlock #{T.snap(psd - rppd[:implant_right])} um from pSD, under #{EXTB_PSD} um" if T.snap(psd - rppd[:implant_right]) < EXTB_PSD
+      # S from the outer strip's right head down to XR4's upper head
+      outer = head_box(first[:right][0], first_y)
+      s = ends[:s]
+      d.box(:metal1, s[0], s[1], s[2], S_RUN[1])
+      d.box(:metal1, s[0], S_RUN[0], outer[2], S_RUN[1])
+      d.box(:metal1, outer[0], S_RUN[0], outer[2], outer[1])
     end
 
-    # Draw the rppd along x; its heads land at both ends of the body
-    def self.draw_rppd(d, width)
-      bottom = K.snap(RPPD_TOP - RPPD_WIDTH)
-      ending = K.snap(RPPD_START + RPPD_LENGTH)
-      unless T.implant_clear?(T.snap(RPPD_START - RPPD_PAST), T.snap(ending + RPPD_PAST), width)
-        raise "rppd implant closer than #{T::IMPLANT_INSIDE} um to a cell side"
+    # Keep the strips clear of nBuLay's ends, the dummy's tab, the rppd
+    # group and the VBN poly
+    def self.check_strips(width, upper, links)
+      (outer_y, outer_start, outer_length), (_, inner_start, inner_length) = STRIPS
+      tooth = NBL_INSET + NBL_TOOTH
+      unless inner_start >= tooth && inner_start + inner_length <= T.snap(width - tooth)
+        raise "inner strip ends within #{NBL_TOOTH} um of nBuLay's ends"
       end
-      device = K.rppd(d.layout, RPPD_WIDTH, RPPD_LENGTH)
-      d.cell.insert(RBA::DCellInstArray.new(device, RBA::DTrans.new(RBA::DTrans::R90, ending, bottom)))
-
-      middle = (RPPD_NEAR + RPPD_FAR) / 2.0
-      half = (RPPD_FAR - RPPD_NEAR) / 2.0
-      y = K.snap(bottom + RPPD_WIDTH / 2.0)
-      near = K.snap(ending + middle)
-      far = K.snap(RPPD_START - middle)
-      {
-        near: [near, y],
-        far_box: [K.snap(far - half), K.snap(bottom + RPPD_INSET), K.snap(far + half), K.snap(RPPD_TOP - RPPD_INSET)],
-        implant_right: T.snap(ending + RPPD_PAST),
-      }
+      apart = T.snap(outer_start - HEAD_POLY - upper[:tab_right])
+      raise "outer strip head #{apart} um from the dummy's gate tab, under #{POLY_SPACE} um" if apart < POLY_SPACE
+      apart = T.snap(outer_y - STRIP_SIDE - (BODY_TOP + RPPD_PAST))
+      raise "outer strip EXTBlock #{apart} um above the rppd group's, under #{EXTB_SPACE} um" if apart < EXTB_SPACE
+      apart = T.snap(links[:vbn_x] - COLUMN / 2.0 - (outer_start + outer_length + HEAD_POLY))
+      raise "outer strip head #{apart} um from the VBN poly, under #{POLY_SPACE} um" if apart < POLY_SPACE
     end
 
     # --- cell ---------------------------------------------------------------
@@ -501,14 +565,15 @@ module Perivolt
     def self.build
       layout = K.new_layout
       cell = layout.create_cell("bias_ref")
-      width = T.draw(layout, cell, SITES)
+      links = plan(T.width_for_sites(SITES))
+      width = T.draw(layout, cell, SITES, vdd_gaps: links[:gaps])
       d = Drawing.new(layout, cell)
 
       lower = draw_lower_band(d)
-      upper = draw_upper_band(d)
-      draw_pair(d, lower, upper)
-      hold_upper_strap(d, lower[:vbn_x])
-      draw_strips(d, width, upper[:s].min)
+      upper = draw_upper_band(d, links)
+      draw_pair(d, lower, links)
+      ends = draw_links(d, lower, upper, links)
+      draw_strips(d, width, upper, links, ends)
 
       # NMOS Activ from the sides
       first = [ARRAY_LEFT, upper[:left]].min
@@ -516,7 +581,13 @@ module Perivolt
       unless first >= ACTIV_INSIDE && last <= T.snap(width - ACTIV_INSIDE)
         raise "NMOS Activ from #{first} to #{last} um comes within #{ACTIV_INSIDE} um of a cell side"
       end
-      [layout, cell, d.crossings]
+      crossings = [
+        [K.snap(links[:chain_left] + RPPD_WIDTH / 2.0), "R2 to VSS in XR3"],
+        [links[:s_x],                                   "S in XR4"],
+        [links[:pg_x],                                  "PG in XR5"],
+        [links[:vbn_x],                                 "VBN in GatPoly"],
+      ]
+      [layout, cell, crossings]
     end
 
     def self.write(path)
@@ -525,7 +596,7 @@ module Perivolt
       length = STRIPS.sum { |_, _, l| l }
       listed = crossings.sort.map { |x, net| "#{net} at x = #{format('%.2f', x)}" }.join(", ")
       puts "bias_ref: cell #{T.width_for_sites(SITES)} x #{T::CELL_HEIGHT} um, rsil #{format('%.1f', length)} um " \
-           "in #{STRIPS.size} strips, rppd #{RPPD_WIDTH} x #{RPPD_LENGTH} um, Metal2 across VDD: #{listed} -> #{path}"
+           "in #{STRIPS.size} strips, rppd #{RPPD_WIDTH} x #{RPPD_LENGTH} um, under VDD: #{listed} -> #{path}"
       cell
     end
 

@@ -9,15 +9,20 @@
 XMP1 VBN PG  VDD VDD sg13_lv_pmos w=20u l=2u ng=20
 XMP2 PG  PG  VDD VDD sg13_lv_pmos w=20u l=2u ng=20
 
-* NMOS pair, M2 four times M1, VBN diode on M1
-XM1  VBN VBN VSS VSS sg13_lv_nmos w=7.6u   l=3.5u ng=8
-XM2  PG  VBN S   VSS sg13_lv_nmos w=30.4u  l=3.5u ng=32
+* NMOS pair, M2 four times M1 in a lower and an upper share, VBN diode on M1
+XM1        VBN      VBN VSS     VSS sg13_lv_nmos w=7.6u  l=3.5u ng=8
+XM2_LOWER  PG       VBN S_LOWER VSS sg13_lv_nmos w=5.7u  l=3.5u ng=6
+XM2_UPPER  PG_UPPER VBN S       VSS sg13_lv_nmos w=24.7u l=3.5u ng=26
 
 * Source resistor, two rsil strips on the NWell and an rppd that flattens
 * the temperature slope
-XR1  S   R1  VDD rsil w=0.5u l=102.4u
-XR2  R1  R2  VDD rsil w=0.5u l=100.9u
+XR1  S   R1  VDD rsil w=0.5u l=103.8u
+XR2  R1  R2  VDD rsil w=0.5u l=99.5u
 XR3  R2  VSS VDD rppd w=1u   l=0.9u
+
+* Links under the VDD rail from the upper share to S and PG below it
+XR4  S_LOWER S        VDD rppd w=1u l=0.54u
+XR5  PG      PG_UPPER VDD rppd w=1u l=0.54u
 
 * Mirror output, a copy of M1
 XM5  IOUT VBN VSS VSS sg13_lv_nmos w=7.6u l=3.5u ng=8
