@@ -127,9 +127,9 @@ def read_core(path: Path = SCHEMATIC) -> Core:
     return Core(diode["w"], diode["l"], int(diode.get("ng", 1)), width / diode["w"], tuple(chain))
 
 
-# A degenerated device drawn in shares has its sources joined by links, two
-# terminal devices between share sources, which the hand figure takes for
-# wires. The chain starts at the one source that leads on.
+# A degenerated device drawn in shares has their sources joined by links,
+# resistors from one share source to another, which the hand figure takes
+# for wires. The chain starts at the one source that leads on.
 def chain_start(path: Path, devices, shares: list[int]) -> tuple[str, list[int]]:
     sources = {devices[index][0][2] for index in shares}
     links = [index for index, (nodes, _, _) in enumerate(devices)

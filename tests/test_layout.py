@@ -183,6 +183,26 @@ def test_reference_gates_and_activ_keep_the_nmos_bands(root):
     assert round(activ.bbox().top * layout.dbu, 3) == 7.16
 
 
+# Poly across the VDD rail: the three rppd bodies of the datasheet's table
+# and the VBN poly, each in a gap of the tap, every piece of which keeps a
+# contact
+def test_reference_crosses_the_vdd_rail_in_poly_only(root):
+    layout, top = flat(root, "bias_ref")
+    width = top.bbox().right
+    rail = db.Region(db.Box(0, round(3.78 / layout.dbu), width, round(3.78 / layout.dbu) + 1))
+    band = db.Region(db.Box(0, round(3.28 / layout.dbu), width, round(4.28 / layout.dbu)))
+    crossing = ((region(layout, top, GATE_POLY) + region(layout, top, POLY_RES)) & band).merged().interacting(rail)
+    centres = sorted(round(polygon.bbox().center().x * layout.dbu, 2) for polygon in crossing.each())
+    assert centres == [102.85, 104.67, 105.97, 107.02]
+    bodies = region(layout, top, POLY_RES).interacting(rail)
+    assert sorted(round(polygon.bbox().center().x * layout.dbu, 2) for polygon in bodies.each()) == centres[:3]
+    tap = region(layout, top, ACTIV).interacting(rail)
+    assert (tap & crossing).is_empty()
+    contacts = region(layout, top, CONT)
+    assert tap.count() == 2
+    assert all(not (contacts & db.Region(piece)).is_empty() for piece in tap.each())
+
+
 def test_reference_pins_sit_on_template_tracks(root):
     layout, top = flat(root, "bias_ref")
     assert [name for name in labels(layout, top, METAL2_TEXT) if name[0] == "IOUT"] == [("IOUT", 0.84)]
