@@ -83,7 +83,7 @@ module Perivolt
     TURN_WIDTH   = 0.24
     S_RUN        = [4.70, 4.90].freeze   # Metal1 from the outer head to XR4
 
-    # --- rppd across the VDD rail (um) ---------------------------------------
+    # --- rppd across the VDD rail (um) --------------------------------------
 
     # XR3 ends the chain, R2 above the rail and VSS below, and XR4 and XR5
     # take S and PG across, side by side past the inner strip. Each body
