@@ -257,6 +257,14 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - The flow's ``buffer_ports`` step put ``sg13g2_buf_1`` on the block's ports, ``rx_cml``'s ``Y`` and ``Y_N`` among them, while the source Verilog shows none.
      - ``DONT_BUFFER_PORTS = 1`` in ``demo/config.mk``, and tests of the block read its routed netlist.
      - ``tests/test_routed.py`` runs ``perivolt/netlist.py`` on the routed ``6_final.v`` of the demonstrator.
+   * - 38
+     - Row cells under the platform's grid
+     - critical
+     - With the platform's own grid and row cells fixed so that a VDD stripe covered a Metal2 crossing of the VDD rail, the grid put a via stack on the crossing without a warning, routing and the kit's DRC passed, and LVS of the routed block found ``VBN`` shorted to ``VDD`` and to ``VT``.
+       A LEF obstruction does not help, because the grid generator skips those of CLASS CORE masters.
+     - The rail bands hold nothing from Via1 up, a net that joins the two halves of a slot crosses under the VDD rail through a gap in the NWell tap, and the demonstrator uses the platform's grid unchanged with each kind of row cell under a VDD and a VSS stripe.
+     - ``routed`` in ``signoff run`` on the demonstrator under the platform's ``pdn.tcl``, and ``python -m perivolt.stripes``, which reads the routed block through OpenROAD's database and fails unless each kind of row cell overlaps a TopMetal1 stripe of each net (``tests/test_routed.py``, ``tests/test_stripes.py``).
+       The rail-band check of finding 41 covers the positions that the stripes miss.
    * - 39
      - Termination joint in poly
      - critical
@@ -264,14 +272,21 @@ The cells drawn so far are ``esd_dn_sq``, ``esd_dn_lin``, ``term_d100``, ``bias_
      - The legs join inside the cell with nothing in series with one leg alone.
      - ``term_d100`` draws both legs in the lower half, the ``INN`` leg the mirror image of the ``INP`` leg, joined at a shared ``VT`` head on the centre line.
        The rows ``term_d100_imbalance`` and ``term_d100_rdiff`` in ``signoff run`` on the netlist extracted with resistance, and ``tests/test_layout.py``, which holds the two legs to mirror images on every layer.
+   * - 40
+     - Poly has no resistance in extraction
+     - major
+     - The kit's Magic rules give GatPoly no resistance class, so a poly strip between two contacts extracts as one node.
+     - A crossing that carries current is a kit resistor device in layout and schematic, and plain GatPoly crosses for gate nets only.
+     - ``rx_cml`` joins its two tail nodes with the ``rppd`` XRT under the VDD rail, and ``bias_ref`` crosses with its ``rppd`` XR3 and the ``rppd`` links XR4 (``S``) and XR5 (``PG``), each in layout and schematic, so ``lvs`` in ``signoff run`` compares them.
+       ``VBN`` crosses in GatPoly in both cells, to gates only.
+       Each cell's rows in ``signoff run`` run on the netlist extracted with resistance, and ``doc/rx_cml.rst`` and ``doc/bias_ref.rst`` give each crossing with its resistance.
    * - 41
      - Stripes test few positions
      - minor
      - A stripe's via stack covers a small part of a cell, so the demonstrator alone leaves most of each rail band untested.
      - The project's own rail-band check of every row cell's GDS gates CI.
      - ``python -m perivolt.railband`` in ``tests/test_railband.py``, run on every row cell in ``make test``, with shapes just inside and on the edge of each band on all three rail lines, every barred layer, shapes in subcells, and a missing GDS or cell, which must fail.
-       ``term_d100`` passes.
-       ``rx_cml`` and ``bias_ref`` cross the VDD rail band and are listed misses under ``railband:`` rows of ``signoff/pending`` until their redraw.
+       Every row cell passes it.
 
 The fault that removes one segment's only contact from ``esd_dn_sq`` must fail LVS, and the fault that swaps the ``rx_cml`` inputs in layout and schematic must fail ``logic``.
 They belong to no finding.
