@@ -332,7 +332,7 @@ The specification holds no fast corner in this release.
 
 The current rises about 31% over tt, because the ``bcs`` sheet resistance of ``rsil`` is 14% below its typical value.
 The ``rppd`` loads of ``rx_cml`` fall only 10% there, so the buffer's swing rises with it.
-``signoff sim signoff/perivolt_ff.toml rx_cml_dc --corner ff`` gives a swing of 0.933 V and 0.938 V at −40 °C, with ``VT`` at 0.87 V and 0.93 V, above the 0.9 V that the swing row holds at tt and ss.
+``signoff sim signoff/perivolt_ff.toml rx_cml_dc --corner ff`` gives a swing of 0.931 V and 0.936 V at −40 °C, with ``VT`` at 0.87 V and 0.93 V, above the 0.9 V that the swing row holds at tt and ss.
 
 9 Hand calculation
 ==================

@@ -143,8 +143,7 @@ The GatPoly strip carries no DC current.
 5 Results
 =========
 
-The figures below come from ``signoff sim signoff/perivolt.toml`` on the netlists extracted with resistance, at the corners of the specification.
-It runs the benches ``rx_cml_dc`` and ``rx_cml_ac`` at both corners and ``rx_cml_mc`` with ``--corner tt --samples 60``.
+The figures below come from ``signoff run signoff/perivolt.toml`` on the netlists extracted with resistance, at the corners of the specification.
 The tt corner runs at 1.20 V and 25 °C, and the ss corner at 1.08 V and 125 °C with the kit's ``wcs`` resistor and capacitor sections.
 Every bench takes ``VBN`` from the extracted ``bias_ref`` on a supply of its own, with a second ``rx_cml`` on ``VBN`` as in the demonstrator.
 Each bench runs with the inputs' common mode at both ends of ``VT``, 0.87 V and 0.93 V.
@@ -163,23 +162,23 @@ The table gives each row at both corners, with the figure at ``VT`` = 0.87 V fir
      - ss, 1.08 V, 125 °C
      - Limit
    * - Differential swing (V peak to peak)
-     - 0.751, 0.755
-     - 0.600, 0.604
+     - 0.764, 0.768
+     - 0.601, 0.605
      - 0.5 to 0.9
    * - Supply current (µA)
-     - 107.6, 108.6
-     - 82.8, 83.9
+     - 109.8, 110.7
+     - 83.0, 84.1
      - at most 500
    * - Input capacitance of ``A`` at 1 GHz (fF)
-     - 16.11, 15.91
-     - 16.73, 15.84
+     - 16.20, 15.97
+     - 16.75, 15.85
      - at most 25
    * - Input capacitance of ``A_N`` at 1 GHz (fF)
-     - 16.10, 15.90
-     - 16.72, 15.83
+     - 16.19, 15.96
+     - 16.74, 15.84
      - at most 25
    * - Input offset, mean ± 3σ of 60 samples (mV)
-     - −12.04 to 12.12
+     - −10.91 to 12.16
      - tt only
      - −15 to 15
 
@@ -193,13 +192,13 @@ The same capacitance bench prints the small-signal gain and bandwidth from ``A``
      - tt, 1.20 V, 25 °C
      - ss, 1.08 V, 125 °C
    * - Differential gain at 1 MHz (dB)
-     - 4.53, 4.53
-     - 1.88, 1.95
+     - 4.62, 4.63
+     - 1.89, 1.96
    * - −3 dB bandwidth (GHz)
-     - 3.14, 3.15
+     - 3.13, 3.15
      - 2.95, 2.96
 
-The offset samples have σ = 4.03 mV, and the two ends of ``VT`` move each sample's offset by less than 0.02 mV.
+The offset samples have σ = 3.84 mV, and the two ends of ``VT`` move each sample's offset by less than 0.02 mV.
 Each sample's draws follow the order of the devices in the extracted netlist, so a redraw that reorders them gives every sample other draws, and the σ of 60 samples moves with them.
 The gain at ss is low because the pair carries 23% less current there while its input range stays the same, but the full 300 mV input still switches most of the tail to one side.
 
@@ -223,25 +222,25 @@ At 10 fF the delay changes little with input slew.
      - Rise delay ss (ps)
      - Fall delay ss (ps)
    * - 10
-     - 55.8
-     - 52.5
+     - 55.6
+     - 52.3
      - 66.2
      - 62.4
    * - 45
-     - 55.5
-     - 55.3
+     - 55.4
+     - 55.1
      - 65.7
      - 66.3
    * - 140
      - 59.7
-     - 70.1
+     - 70.0
      - 69.2
      - 86.5
    * - 300
-     - 61.9
-     - 74.6
-     - 66.3
-     - 94.8
+     - 61.8
+     - 74.4
+     - 66.2
+     - 94.9
 
 At 45 ps of input slew the load sets the delay and the output slew.
 
@@ -256,29 +255,29 @@ At 45 ps of input slew the load sets the delay and the output slew.
      - Rise slew ss (ps)
    * - 2
      - 37.6
-     - 55.2
+     - 55.4
      - 44.3
      - 55.6
    * - 10
-     - 55.5
-     - 87.0
+     - 55.4
+     - 87.1
      - 65.7
      - 93.0
    * - 29
-     - 102.1
-     - 175.8
+     - 102.0
+     - 175.6
      - 118.7
      - 195.6
    * - 60
-     - 179.4
-     - 330.2
-     - 205.0
+     - 179.2
+     - 329.9
+     - 204.9
      - 365.5
 
-The Liberty pin capacitance of ``A`` and ``A_N`` is 21.3 fF at tt and 20.5 fF at ss.
+The Liberty pin capacitance of ``A`` and ``A_N`` is 21.5 fF at tt and 20.5 fF at ss.
 It is the charge over the full 300 mV input swing, which includes the Miller charge as the outputs swing, and it is larger than the small-signal figure of the row at 1 GHz.
-The static supply current is the cell's leakage in the Liberty view, 108.1 µA at tt and 83.4 µA at ss.
-Against the tables of the cell drawn without XRT, whose ``TAIL`` crossed the rail in Metal2, the delays differ by −4.0% to +2.5% and the slews by −2.1% to +1.8% over both corners, the most at 2 fF and input slews of 200 ps and 300 ps.
+The static supply current is the cell's leakage in the Liberty view, 110.3 µA at tt and 83.6 µA at ss.
+On the drawing before XRT, the netlist extracted with resistance moved the delays by −0.7% to +0.9% and the slews by −3.0% to +0.7% against the capacitance-only netlist, over both corners.
 ``cells/rx_cml/rx_cml.v`` is generated from the tt library by ``perivolt/verilog.py``, and its ``specify`` delays are the entries at 45 ps and 10 fF.
 The model drives X on both outputs unless ``A`` and ``A_N`` are a complementary 0 and 1, the legal pair of the cell's entry in ``signoff/perivolt.toml``, and its ports follow the schematic's ``.subckt`` line.
 ``signoff run`` re-simulates the tables in its ``arcs`` check and the function in its ``logic`` check, through the same fixture.
@@ -296,19 +295,19 @@ Each point must hold within 10%, and ``make test`` fails otherwise.
 ``reports/power.rst`` gives the four points, with the timer's internal, switching and leakage parts beside the ngspice figure.
 
 ``arcs`` in ``signoff run`` compares each output pin's ``rise_power`` plus ``fall_power`` with its own ngspice figure, the energy from the supplies less leakage and the load's C·VDD² where the supplies charge it.
-At 2 fF on ``Y`` at tt it reads −2.881 fJ in the table and −5.752 fJ in ngspice, twice the table's figure, and the item passed.
+At 2 fF on ``Y`` at tt it reads −2.881 fJ in the table and −5.75 fJ in ngspice, twice the table's figure, and the item passed.
 
 8 Hand check
 ============
 
 With the tail switched fully to one side, one output sits at VDD and the other one tail current times one load below it.
 The differential swing is then twice the tail current times the load.
-The tail is two copies of the ``bias_ref`` diode, so it carries twice the reference current, 109.4 µA at tt from the 54.71 µA of ``bias_ref_current`` at 25 °C.
+The tail is two copies of the ``bias_ref`` diode, so it carries twice the reference current, 111.7 µA at tt from the 55.84 µA of ``bias_ref_current`` at 25 °C.
 Each load is 3666 Ω at tt and 25 °C by the ``rppd`` card (260 Ω/sq over 14 µm by 1.012 µm, the subcircuit's and the model's width growth added, and 35 Ω·µm at each end).
-The hand figure is 2 × 109.4 µA × 3666 Ω = 0.802 V, 6.8% over the simulated swing at ``VT`` = 0.87 V.
+The hand figure is 2 × 111.7 µA × 3666 Ω = 0.819 V, 7.2% over the simulated swing at ``VT`` = 0.87 V.
 The pair does not switch fully at ±150 mV, and the tail carries less than twice the reference current, because its drain sits lower than that of the ``bias_ref`` diode.
-``python -m perivolt.swing --iref-ua 54.71`` gives the hand figure, and ``tests/test_swing.py`` holds it within 20% of the swing bench on the extracted cells at tt.
-At ss ``python -m perivolt.swing --corner ss --iref-ua 42.78`` gives 0.702 V, 16.9% over.
+``python -m perivolt.swing --iref-ua 55.84`` gives the hand figure, and ``tests/test_swing.py`` holds it within 20% of the swing bench on the extracted cells at tt.
+At ss ``python -m perivolt.swing --corner ss --iref-ua 42.88`` gives 0.703 V, 17.0% over.
 
 9 Faults
 ========
@@ -327,7 +326,7 @@ Two planted faults in ``tests/faults/`` change the layout and the schematic toge
      - caught, ``Y`` stays at 1.19 V after ``A`` = 0 and ``A_N`` = 1 at tt, where the model says 0
    * - XMA narrowed by 10%
      - ``rx_cml_offset``
-     - caught, mean ± 3σ from 2.17 mV to 23.25 mV
+     - caught, mean ± 3σ from 2.82 mV to 23.30 mV
 
 10 Use in a block
 =================

@@ -18,9 +18,9 @@ module rx_cml (A, A_N, Y, Y_N, VBN);
   // cell_rise and cell_fall at 0.045 ns input slew and 10 fF load,
   // row 5 and column 5 of each table
   specify
-    (A   => Y  ) = (0.0555, 0.0546);
-    (A_N => Y  ) = (0.0555, 0.0546);
-    (A   => Y_N) = (0.0556, 0.0547);
-    (A_N => Y_N) = (0.0556, 0.0547);
+    (A   => Y  ) = (0.0554, 0.0551);
+    (A_N => Y  ) = (0.0554, 0.0551);
+    (A   => Y_N) = (0.0555, 0.0552);
+    (A_N => Y_N) = (0.0555, 0.0552);
   endspecify
 endmodule
