@@ -5,13 +5,7 @@
 
 require_relative "../../layout/diode_array"
 require_relative "../../layout/template"
-
-def expect_raise(label)
-  yield
-  puts "#{label}: accepted"
-rescue StandardError => error
-  puts "#{label}: refused (#{error.class})"
-end
+require_relative "expect"
 
 # diode plan: N+ to p+ space at Act.b and just under it
 expect_raise("gap 0.72") { Perivolt::DiodeArray::Plan.new(width: 0.48, length: 0.48, columns: 2, rows: 2, gap: 0.72) }

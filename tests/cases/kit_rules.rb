@@ -4,13 +4,7 @@
 # ---------------------------------------------------------------------------
 
 require_relative "../../layout/kit"
-
-def expect_raise(label)
-  yield
-  puts "#{label}: accepted"
-rescue StandardError => error
-  puts "#{label}: refused (#{error.class})"
-end
+require_relative "expect"
 
 kit = Perivolt::Kit
 

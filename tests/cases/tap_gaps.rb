@@ -5,16 +5,10 @@
 
 require_relative "../../layout/kit"
 require_relative "../../layout/template"
+require_relative "expect"
 
 kit      = Perivolt::Kit
 template = Perivolt::Template
-
-def expect_raise(label)
-  yield
-  puts "#{label}: accepted"
-rescue StandardError => error
-  puts "#{label}: refused (#{error.class})"
-end
 
 # Activ and contacts under each rail, in the cell's um
 def report(layout, cell, y)

@@ -4,16 +4,10 @@
 # ---------------------------------------------------------------------------
 
 load File.join(__dir__, "..", "..", "cells", "term_d100", "term_d100.rb")
+require_relative "expect"
 
 term   = Perivolt::TermD100
 rating = Perivolt::Rating
-
-def expect_raise(label)
-  yield
-  puts "#{label}: accepted"
-rescue StandardError => error
-  puts "#{label}: refused (#{error.class})"
-end
 
 # Build with one constant changed, and put it back
 def changed(owner, name, value)
