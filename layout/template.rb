@@ -256,6 +256,9 @@ module Perivolt
         spans.each do |left, right|
           kit.box(cell, layer.(:activ), left, snap(y - TAP_ACTIV_HALF), right, snap(y + TAP_ACTIV_HALF))
           inside = contacts.select { |x| x - enclose >= left - 1e-9 && x + enclose <= right + 1e-9 }
+
+          # Refuse a piece of tap with no contact, which fails NBL.e
+          raise ArgumentError, "tap gaps leave Activ #{left} to #{right} um with no contact" if inside.empty?
           inside.each { |x| kit.square(cell, layer.(:cont), x, y, kit::CONT_SIZE) }
         end
       end

@@ -232,7 +232,10 @@ def test_vdd_tap_gaps_leave_out_activ_and_contacts(root):
     "gap 4.0 to 4.66: refused (ArgumentError)",
     "gap 4.5 to 4.9: refused (ArgumentError)",
     "gap 3.0 to 3.0: refused (ArgumentError)",
-], ids=["inside", "Act.a sliver left", "under Act.a", "past the side", "no width"])
+    "piece 0.00 to 0.30: refused (ArgumentError)",
+    "piece 0.00 to 0.40: accepted",
+], ids=["inside", "Act.a sliver left", "under Act.a", "past the side", "no width", "piece without contact",
+        "piece with contact"])
 def test_vdd_tap_gap_limits(root, line):
     run = klayout(root, "tap_gaps.rb")
     assert line in run.stdout.splitlines()

@@ -32,3 +32,8 @@ expect_raise("gap 4.0 to 4.65") { template.tap_spans(4.8, [[4.0, 4.65]]) }
 expect_raise("gap 4.0 to 4.66") { template.tap_spans(4.8, [[4.0, 4.66]]) }
 expect_raise("gap 4.5 to 4.9") { template.tap_spans(4.8, [[4.5, 4.9]]) }
 expect_raise("gap 3.0 to 3.0") { template.tap_spans(4.8, [[3.0, 3.0]]) }
+
+# a gap that leaves a piece of tap too short for a contact
+cut = kit.new_layout
+expect_raise("piece 0.00 to 0.30") { template.draw(cut, cut.create_cell("piece"), 10, vdd_gaps: [[0.30, 1.00]]) }
+expect_raise("piece 0.00 to 0.40") { template.draw(cut, cut.create_cell("whole"), 10, vdd_gaps: [[0.40, 1.00]]) }
