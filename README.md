@@ -15,7 +15,7 @@ Two commands cover the work.
 
 `make views` copies the rebuilt LEF abstracts, the demonstrator's among them, over the committed ones in `lef/`, and the rebuilt Liberty files and Verilog model over those in `lib/` and `cells/rx_cml/`.
 `make demo` routes the demonstrator alone, from an empty work folder each time.
-On this 8-core machine `make demo` took 47 s to 60 s over three runs with `OMP_NUM_THREADS=3`, which caps the core count that it takes from `nproc`, and `.ci/run` on a clean clone with an empty HOME took 15 min 50 s, the demonstrator and the Liberty characterisation included.
+On this 8-core machine `make demo` took 47 s to 60 s over three runs with `OMP_NUM_THREADS=3`, which caps the core count that it takes from `nproc`, and `.ci/run` on a clean clone with an empty HOME took 10 min 16 s, the demonstrator and the Liberty characterisation included.
 `.ci/run` installs what it uses, prints `signoff/pending` and calls `make test`.
 
 ## 2. Tools
