@@ -42,6 +42,27 @@ def open_block(arguments):
     return chip.getBlock()
 
 
+# Arguments that name the block, after the report's path
+def block_parser(program: str):
+    parser = argparse.ArgumentParser(prog=program)
+    parser.add_argument("out")
+    parser.add_argument("--db")
+    parser.add_argument("--lef", action="append", default=[])
+    parser.add_argument("--def", dest="def_path")
+    return parser
+
+
+# Write the report that read() makes of the block, or the reading error
+def write_report(arguments, read) -> int:
+    try:
+        report = read(open_block(arguments))
+    except ReadError as error:
+        report = {"error": str(error)}
+    with open(arguments.out, "w", encoding="utf-8") as stream:
+        json.dump(report, stream)
+    return 0
+
+
 # --- vias -------------------------------------------------------------------
 
 # Cut shapes of a via master, counted on each cut layer
@@ -131,25 +152,13 @@ def read_net(block, name: str):
 
 
 def main() -> int:
-    parser = argparse.ArgumentParser(prog="routes_reader.py")
-    parser.add_argument("out")
-    parser.add_argument("--db")
-    parser.add_argument("--lef", action="append", default=[])
-    parser.add_argument("--def", dest="def_path")
+    parser = block_parser("routes_reader.py")
     parser.add_argument("--net", action="append", default=[])
     arguments = parser.parse_args()
-
-    try:
-        block = open_block(arguments)
-        report = {
-            "dbu":  block.getDbUnitsPerMicron(),
-            "nets": {name: read_net(block, name) for name in arguments.net},
-        }
-    except ReadError as error:
-        report = {"error": str(error)}
-    with open(arguments.out, "w", encoding="utf-8") as stream:
-        json.dump(report, stream)
-    return 0
+    return write_report(arguments, lambda block: {
+        "dbu":  block.getDbUnitsPerMicron(),
+        "nets": {name: read_net(block, name) for name in arguments.net},
+    })
 
 
 if __name__ == "__main__":

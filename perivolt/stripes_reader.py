@@ -6,11 +6,9 @@
 # which provides odb and puts this folder on the path. The judging is
 # done by stripes.py in plain Python.
 
-import argparse
-import json
 import sys
 
-from routes_reader import ReadError, open_block
+from routes_reader import ReadError, block_parser, write_report
 
 
 def box_of(shape) -> list[int]:
@@ -51,31 +49,23 @@ def read_net(block, name: str, layer: str):
     return record
 
 
+def read_block(block, arguments) -> dict:
+    if block.getDataBase().getTech().findLayer(arguments.layer) is None:
+        raise ReadError(f"the technology has no layer {arguments.layer}")
+    return {
+        "dbu":   block.getDbUnitsPerMicron(),
+        "cells": read_cells(block, arguments.site),
+        "nets":  {name: read_net(block, name, arguments.layer) for name in arguments.net},
+    }
+
+
 def main() -> int:
-    parser = argparse.ArgumentParser(prog="stripes_reader.py")
-    parser.add_argument("out")
-    parser.add_argument("--db")
-    parser.add_argument("--lef", action="append", default=[])
-    parser.add_argument("--def", dest="def_path")
+    parser = block_parser("stripes_reader.py")
     parser.add_argument("--site", required=True)
     parser.add_argument("--layer", required=True)
     parser.add_argument("--net", action="append", default=[])
     arguments = parser.parse_args()
-
-    try:
-        block = open_block(arguments)
-        if block.getDataBase().getTech().findLayer(arguments.layer) is None:
-            raise ReadError(f"the technology has no layer {arguments.layer}")
-        report = {
-            "dbu":   block.getDbUnitsPerMicron(),
-            "cells": read_cells(block, arguments.site),
-            "nets":  {name: read_net(block, name, arguments.layer) for name in arguments.net},
-        }
-    except ReadError as error:
-        report = {"error": str(error)}
-    with open(arguments.out, "w", encoding="utf-8") as stream:
-        json.dump(report, stream)
-    return 0
+    return write_report(arguments, lambda block: read_block(block, arguments))
 
 
 if __name__ == "__main__":
