@@ -11,6 +11,8 @@ It takes the terminated differential input on ``A`` and ``A_N`` and drives ``Y``
 ``Y`` follows ``A`` and ``Y_N`` follows ``A_N``.
 The outputs feed only ``cml2cmos`` and never a kit cell, whose input would not read their low level as a 0.
 The inputs are legal only as a complementary pair, and the input common mode is the termination's ``VT``, from 0.87 V to 0.93 V, with at most 300 mV peak to peak on each leg.
+The swing row and the output levels of section 10 hold only with the full 300 mV on each leg.
+The buffer does not limit at ss, so a smaller input gives a smaller swing, and ±100 mV on each leg fails the swing row there.
 The cell sits on the row template of ``doc/template.rst`` beside ``term_d100`` and takes its tail bias from ``bias_ref``.
 
 2 Pins
@@ -332,7 +334,7 @@ Two planted faults in ``tests/faults/`` change the layout and the schematic toge
 =================
 
 ``VBN`` must come from ``bias_ref`` or from another mirror of the same length, because the tail's width ratio holds only at equal length.
-The next stage sees an output that swings from VDD down to about VDD − 0.38 V at tt and VDD − 0.30 V at ss.
+The next stage sees an output that swings from VDD down to about VDD − 0.38 V at tt and VDD − 0.30 V at ss with the full 300 mV input.
 ``python -m perivolt.netlist`` refuses a routed netlist in which an ``rx_cml`` output reaches a kit cell's input, and ``tests/test_routed.py`` runs it on the demonstrator.
 A block built with OpenROAD-flow-scripts sets ``DONT_BUFFER_PORTS = 1``, because the flow's port buffering otherwise puts a kit buffer on every output port.
 The ``Liberty`` view times the cell with thresholds at 50% of that swing, and a block timer must use the cell's own thresholds.
